@@ -1,0 +1,177 @@
+.. ============================================================================
+.. failures.rst  Design failures met on the way
+.. ============================================================================
+
+1 Design failures
+=================
+
+Each entry gives what failed, its cause and its fix. Figures come from block
+simulations in ngspice at the corner named.
+
+1.1 Bias
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Bias output moved 1.4% for a 100 mV supply step at typ.
+     - Subthreshold drain conductance of XM2, 1.2% per 100 mV alone and still
+       0.6% at L = 8 um.
+     - NMOS cascode XMc2 on XM2, biased by the narrow diode XMc1 so that XM2
+       stays saturated at fast_hot.
+   * - Power-down leakage of 246 nA at fast_hot.
+     - The start-up sense device (137 nA), the XMc2 and XM2 stack (84 nA) and
+       the enable inverter.
+     - Foot switch under the sense device, series switch XMcut, minimum-size
+       enable inverter. 45 nA after the fix.
+   * - Start-up branch left 11 nA flowing at fast_hot.
+     - The kick device's source sat at vss.
+     - The kick current returns into the loop through an en switch.
+   * - Start-up took 0.4 to 0.5 us.
+     - Weak pull-up and 10 um^2 of gate on ncas.
+     - Sense node held at vdd in power-down, smaller XMc1, core current raised
+       to 1 uA and PMOS channels shortened to 2 um. The supply sensitivity at
+       slow_cold rose to 0.92% per 100 mV as a result.
+   * - No start within 0.2 us at slow_cold when vdd and en rise together in
+       10 ns (current_ratio -0.0025 at 0.2 us).
+     - The sense node was precharged only while en was low with vdd up, so the
+       kick never fired at power-on, and the kick returned into ncas, which
+       clamped pgate near 0.6 V and gave only 30 to 100 nA.
+     - cap_cmim XCramp from vdd to the sense node, and the kick returned into
+       ngate. All three start-up cases now settle within 0.08 us.
+   * - Apparent settling errors of a few percent.
+     - Trapezoidal integration rang on ammeter currents by 3.4% a step.
+     - Every bench uses Gear integration.
+
+1.2 Regulator
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Regulator leaks 82 nA at fast_hot with en low.
+     - Subthreshold leakage of the 20 um pass device into the rail pull-down.
+     - Open. A longer pass device is the candidate fix.
+
+1.3 V-to-I stages and rings
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Input pair in triode at slow_cold, vcm 0.83 V, +FS.
+     - A plain PMOS diode as the mirror input put drain_p 50 mV above the
+       pair's triode edge.
+     - An NMOS level shifter holds drain_p about 0.3 V above the mirror gate.
+   * - Tuning current 30% low 3 us after en.
+     - The level-shifted mirror gate was pulled to vdd in power-down and a
+       0.25 uA sink had to slew 2 pF down.
+     - Gate held low in power-down, with PMOS en switches in series with both
+       mirror devices.
+   * - ibias at 90% of its final value 1 us after en.
+     - 3.5 pF of tail-mirror gate on a node fed by 0.5 uA.
+     - Smaller tail mirror, at some cost in matching.
+   * - 9 uA of power-down current at fast_hot.
+     - The pair's sources were pulled to vdd in power-down, so the pair
+       conducted backwards into the level shifter.
+     - Sources and drain_p pulled to vss, drain_n load switched by en. 0.28 uA
+       for the whole core after the fix.
+   * - Rings released before the rail was usable.
+     - The rail sensor tripped at 0.16 V at fast_hot.
+     - Sense NMOS of 0.15/10 um, trip point now 0.46 to 0.55 V.
+   * - INL of 0.38% of span at typ against a 0.25% design target.
+     - The ring's frequency rises less than in proportion to its tuning
+       current. Stronger inverters did not help.
+     - Open.
+   * - Tuning current settled in more than 1 us after a -FS to +FS step, so
+       the supply bench read a 10% shift of span at typ and the tuning curve
+       lagged on its way up.
+     - The 2.6 pF mirror gate was pulled down only by a 0.15 uA sink, and the
+       mirror's own time constant was 70 to 80 ns.
+     - Shorter mirror (34 um^2 of gate instead of 192 um^2) and a 0.68 uA
+       sink, tails trimmed to keep I0 near 2 uA. Steps settle to 1% in 90 to
+       161 ns. The single-ended DC linearity of the current got worse and
+       the down step at fast_hot still takes 161 ns. Both are open.
+   * - A second pull-down on the mirror gate made the up step take 873 ns
+       at slow_cold.
+     - Its gate node sat at 0.01 V.
+     - Dropped.
+   * - Mismatch samples all equal.
+     - A second seed option after the kit header's own was ignored.
+     - One header per seed, with its seed line replaced.
+
+1.4 Tap detectors
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Twice the expected header drop.
+     - One 100 um finger.
+     - Six fingers of 40 um.
+   * - Headers leaked 188 nA at fast_hot.
+     - 5 um fingers of sg13_lv_pmos leak about seven times more per drive.
+     - 40 um fingers, 25 nA for the pair.
+   * - Long-channel NMOS switches leaked more than short ones at fast_hot
+       (10.8 nA against 1.1 nA).
+     - Observed in the kit's models at ff and 105 C.
+     - Minimum L on every device that is off in power-down.
+   * - Flags and rst_n glitched to about 0.4 V while vdd_sw ramped.
+     - The kit registers and XOR gates are undefined until their supply is
+       up, and the clamps followed en.
+     - The flag clamps follow the inverse of rst_n.
+   * - Every transient of the block stopped with 'timestep too small'.
+     - The vdd_sw decoupling was a MOS gate capacitor. Runs with a MIM
+       capacitor in its place go through.
+     - cap_cmim of 30 x 30 um on vdd_sw.
+   * - Flags lost or shifted when a data edge lands about 2 ns before a
+       clock edge.
+     - The 1 ns maximum time step. A 0.2 ns step gives the right flag, and
+       so does a single channel with the same edge.
+     - None in the circuit. The convert bench's missed count allows a guard
+       of 10 ns at each window boundary only.
+   * - Tap detector supply current 14.05 uA a block at 1.8 MHz against a
+       13.5 uA budget.
+     - Clock energy of the kit registers.
+     - Open.
+
+1.5 Benches
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The stability bench measured almost no rail current and a rail that
+       drifted 40 mV above its setting.
+     - The bench's load rppd was sized for 1 nA during the transient, a
+       length out of the model's range, and the 1 F injection capacitor held
+       fb at its starting voltage.
+     - The load's far end sits at vref while the rings run, and the loop is
+       broken by a series source at fb.
+   * - The whole converter stops with 'timestep too small' between 0.38 and
+       0.73 us after en at typ, whatever the tolerances, integration method,
+       maximum step, gmin or rshunt.
+     - Not found. Runs with the clock held low, or with the taps' input stage
+       alone, go through. Ideal resistors or capacitors in place of the kit's
+       do not help.
+     - Open.

@@ -1,0 +1,244 @@
+# =============================================================================
+# measure/post.py  Figures of the transistor benches
+# =============================================================================
+"""Post-processing of the convert, tuning, offset, supply and stability benches.
+
+Run as `python3 -m measure.post BENCH [FOLDER]`; FOLDER defaults to
+$SIGNOFF_DIR. Figures are printed as `name = value`.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError
+from .figures import average_power, inl_endpoint, settle_time
+from .flags import clock_edges, missed, sample
+from .ring import STAGES, crossings, frequency, transitions
+from .wave import read
+
+RAIL = 0.85
+THRESHOLD = RAIL / 2
+HYSTERESIS = RAIL / 10
+WAKE = 1.2e-6
+SETTLE = 150e-9
+SUPPLY_SETTLE = 300e-9
+SENSE_OHMS = 10e3
+DECIMATOR_BUDGET_UW = 50.0
+VDD_RANGE = (1.0799, 1.3201)
+
+# register input lags the tap by its inverter and level shifter
+DETECT_LATENCY = 3e-9
+DETECT_GUARD = 10e-9
+FLAG_DELAY = 50e-9
+
+
+# -----------------------------------------------------------------------------
+# Record helpers
+# -----------------------------------------------------------------------------
+
+def tap_names(ring):
+    return [f"v(xdut.tap{ring}{k})" for k in range(STAGES)]
+
+
+def enable_time(table):
+    vdd = np.median(table["v(vdd)"])
+    times, directions = crossings(table.x, table["v(en)"], vdd / 2, vdd / 10)
+    rising = times[directions > 0]
+    if rising.size != 1:
+        raise MeasureError(f"expected one rising enable edge, found {rising.size}")
+    return rising[0]
+
+
+def plateaus(table, shortest=100e-9):
+    """Intervals of constant differential input, as (start, stop, millivolts)."""
+    time = table.x
+    vid = 1e3 * (table["v(sp)"] - table["v(sn)"])
+    moving = np.abs(np.gradient(vid, time)) > 1e6
+    result, start = [], None
+    for k in range(time.size):
+        if not moving[k] and start is None:
+            start = k
+        if (moving[k] or k == time.size - 1) and start is not None:
+            stop = k if not moving[k] else k - 1
+            if time[stop] - time[start] >= shortest:
+                result.append((time[start], time[stop], round(float(np.median(vid[start:stop + 1])), 1)))
+            start = None
+    if not result:
+        raise MeasureError("no input plateau found")
+    return result
+
+
+def ring_events(table, ring, start):
+    keep = table.x >= start
+    waves = [table[name][keep] for name in tap_names(ring)]
+    return transitions(table.x[keep], waves, THRESHOLD, HYSTERESIS)
+
+
+def windows_after(table, settle):
+    """Measurement windows, one per input plateau, the first after wake-up."""
+    woken = enable_time(table) + WAKE
+    windows = []
+    for start, stop, vid in plateaus(table):
+        begin = max(start + settle, woken)
+        if stop - begin > 0:
+            windows.append((begin, stop, vid))
+    return windows
+
+
+def ring_frequencies(table, windows):
+    woken = enable_time(table) + WAKE
+    events = {ring: ring_events(table, ring, woken) for ring in "ab"}
+    return [(vid, frequency(events["a"], begin, stop), frequency(events["b"], begin, stop))
+            for begin, stop, vid in windows]
+
+
+def report(name, value, unit=""):
+    print(f"{name} = {value:.6g}")
+
+
+def note(text):
+    print(f"# {text}")
+
+
+# -----------------------------------------------------------------------------
+# Benches
+# -----------------------------------------------------------------------------
+
+def tuning(folder):
+    table = read(folder / "tuning.txt")
+    points = ring_frequencies(table, windows_after(table, SETTLE))
+    inputs = [vid for vid, _, _ in points]
+    if inputs != sorted(inputs) or len(inputs) != 9 or inputs[0] != -200 or inputs[-1] != 200:
+        raise MeasureError(f"tuning inputs are not nine steps from -200 to +200 mV: {inputs}")
+    for vid, fa, fb in points:
+        note(f"vid {vid:+7.1f} mV   ring a {fa / 1e6:.4f} MHz   ring b {fb / 1e6:.4f} MHz")
+    difference = np.array([fa - fb for _, fa, fb in points])
+    every = [f for _, fa, fb in points for f in (fa, fb)]
+    report("inl_pct", inl_endpoint(inputs, difference))
+    report("fmin_mhz", min(every) / 1e6)
+    report("fmax_mhz", max(every) / 1e6)
+    report("offset_pct", 100 * difference[4] / (difference[-1] - difference[0]))
+
+
+def offset(folder):
+    table = read(folder / "offset.txt")
+    points = ring_frequencies(table, windows_after(table, SETTLE))
+    if [vid for vid, _, _ in points] != [0.0, 200.0]:
+        raise MeasureError("offset bench needs a mid-scale window then a +FS window")
+    middle = points[0][1] - points[0][2]
+    full = points[1][1] - points[1][2]
+    note(f"differential frequency {middle / 1e3:.3f} kHz at mid-scale, {full / 1e3:.3f} kHz at +FS")
+    report("offset_pct", 100 * middle / (2 * (full - middle)))
+
+
+def supply(folder):
+    table = read(folder / "supply.txt")
+    windows = windows_after(table, SUPPLY_SETTLE)
+    points = ring_frequencies(table, windows)
+    if [vid for vid, _, _ in points] != [200.0, -200.0] * 3:
+        raise MeasureError("supply bench needs three pairs of +FS and -FS windows")
+    levels = []
+    for begin, stop, _ in windows:
+        inside = (table.x >= begin) & (table.x <= stop)
+        level = float(np.median(table["v(vdd)"][inside]))
+        if not VDD_RANGE[0] <= level <= VDD_RANGE[1]:
+            raise MeasureError(f"supply {level:.3f} V lies outside its range")
+        levels.append(level)
+    output = [fa - fb for _, fa, fb in points]
+    span = output[0] - output[1]
+    worst = 0.0
+    for pair in (1, 2):
+        for side in (0, 1):
+            shift = 100 * abs(output[2 * pair + side] - output[side]) / span
+            note(f"vdd {levels[0]:.3f} to {levels[2 * pair]:.3f} V, {'+' if side == 0 else '-'}FS: {shift:.3f} % of span")
+            worst = max(worst, shift)
+    report("shift_pct", worst)
+
+
+def convert(folder):
+    table = read(folder / "convert.txt")
+    time = table.x
+    vdd = float(np.median(table["v(vdd)"]))
+    start = enable_time(table)
+    steps = plateaus(table)
+    if [vid for _, _, vid in steps] != [200.0, -200.0, 0.0]:
+        raise MeasureError("convert bench needs +FS, -FS and mid-scale plateaus")
+
+    # wake-up of rail and differential tuning current, at +FS
+    woken = start + WAKE
+    settled = (time >= woken) & (time <= steps[0][1])
+    rail = table["v(xdut.rail)"]
+    tune_a = table["v(xdut.xcore.xv2ia.isense)"] - table["v(xdut.xcore.itune_a)"]
+    tune_b = table["v(xdut.xcore.xv2ib.isense)"] - table["v(xdut.xcore.itune_b)"]
+    difference = (tune_a - tune_b) / SENSE_OHMS
+    before = time <= steps[0][1]
+    rail_time = settle_time(time[before], rail[before], start, float(rail[settled].mean()))
+    tune_time = settle_time(time[before], difference[before], start, float(difference[settled].mean()))
+    note(f"rail within 1% after {rail_time * 1e6:.3f} us, tuning current after {tune_time * 1e6:.3f} us")
+    report("settle_us", 1e6 * max(rail_time, tune_time))
+
+    # flags per sample and lost transitions
+    edges = clock_edges(time, table["v(clk)"], vdd)
+    edges = edges[edges + FLAG_DELAY < time[-1]]
+    flags = {ring: sample(time, [table[f"v(x{ring}{k})"] for k in range(STAGES)], edges, vdd, FLAG_DELAY)
+             for ring in "ab"}
+    taps = {ring: [crossings(time, table[name], THRESHOLD, HYSTERESIS)[0] for name in tap_names(ring)]
+            for ring in "ab"}
+    for ring in "ab":
+        ring_events(table, ring, woken)
+    lost, means = 0, []
+    for begin, stop, vid in steps[:2]:
+        inside = np.nonzero((edges >= max(begin + SETTLE, woken)) & (edges <= stop))[0]
+        first, last = int(inside[0]) + 1, int(inside[-1])
+        if last - first < 8:
+            raise MeasureError(f"fewer than eight samples at {vid:+.0f} mV")
+        for ring in "ab":
+            lost += missed(flags[ring], taps[ring], edges, first, last, DETECT_LATENCY, DETECT_GUARD)
+        counts = flags["a"][first:last + 1].sum(axis=1) - flags["b"][first:last + 1].sum(axis=1)
+        means.append(counts.mean())
+        note(f"{vid:+.0f} mV: {last - first + 1} samples, mean differential count {counts.mean():+.3f}")
+    report("missed", lost)
+    report("span_lsb", means[0] - means[1])
+
+    # mid-scale power over whole clock periods
+    begin, stop, _ = steps[2]
+    converter = 1e6 * average_power(time, -table["i(vdd)"], table["v(vdd)"], edges, begin + 2 * SETTLE, stop)
+    note(f"converter {converter:.2f} uW from transistors; decimator {DECIMATOR_BUDGET_UW:.0f} uW "
+         "is its budget, added until its routed netlist exists")
+    report("supply_uw", converter + DECIMATOR_BUDGET_UW)
+
+
+def stability(folder):
+    table = read(folder / "stability.txt")
+    start = enable_time(table)
+    rail = table["v(rail)"]
+    settled = (table.x >= start + WAKE) & (table.x <= 2.2e-6)
+    wake = settle_time(table.x, rail, start, float(rail[settled].mean()))
+    note(f"rail settled to {float(rail[settled].mean()):.4f} V")
+    report("rail_wake_us", 1e6 * wake)
+
+
+BENCHES = {"stability": stability, "convert": convert, "tuning": tuning, "offset": offset, "supply": supply}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m measure.post {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        print("measure.post: no run folder (give one or set SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure.post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

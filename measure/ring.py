@@ -1,0 +1,107 @@
+# =============================================================================
+# measure/ring.py  Ring transitions, frequency and phase
+# =============================================================================
+"""Transitions of a ring oscillator read from all of its taps."""
+
+import numpy as np
+
+from . import MeasureError
+
+STAGES = 15
+PER_PERIOD = 2 * STAGES
+
+
+def crossings(time, value, level, hysteresis):
+    """Times and directions (+1 rising, -1 falling) at which value crosses level.
+
+    A crossing counts only once the value has passed level +/- hysteresis on the
+    far side, so ripple near the threshold gives no extra edges.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("crossings need two equal vectors of at least two points")
+
+    state = np.where(value > level + hysteresis, 1, np.where(value < level - hysteresis, -1, 0))
+    known = np.nonzero(state)[0]
+    if known.size == 0:
+        return np.empty(0), np.empty(0, dtype=int)
+    filled = state[known][np.searchsorted(known, np.arange(state.size), side="right") - 1]
+    filled[: known[0]] = state[known[0]]
+    flips = np.nonzero(np.diff(filled))[0] + 1
+
+    times, directions = [], []
+    above = value - level
+    for index in flips:
+        k = index - 1
+        while k > 0 and np.sign(above[k]) == np.sign(above[index]) and above[k] != 0:
+            k -= 1
+        span = above[k + 1] - above[k]
+        fraction = 0.0 if span == 0 else -above[k] / span
+        times.append(time[k] + fraction * (time[k + 1] - time[k]))
+        directions.append(int(filled[index]))
+    return np.array(times), np.array(directions, dtype=int)
+
+
+def transitions(time, taps, level, hysteresis):
+    """Merged, time-ordered transitions of a single-edge ring.
+
+    taps holds one waveform per stage in ring order. The edge must walk the taps
+    one stage at a time with alternating direction; anything else (a lost or
+    doubled edge, or several edges circulating) raises MeasureError.
+    """
+    if len(taps) != STAGES:
+        raise MeasureError(f"a ring has {STAGES} taps, got {len(taps)}")
+    events = []
+    for tap, wave in enumerate(taps):
+        times, directions = crossings(time, wave, level, hysteresis)
+        events.extend(zip(times, [tap] * len(times), directions))
+    if len(events) < 2:
+        raise MeasureError("ring shows fewer than two transitions")
+    events.sort()
+    times = np.array([event[0] for event in events])
+    stage = np.array([event[1] for event in events])
+    direction = np.array([event[2] for event in events])
+
+    step = (stage[1] - stage[0]) % STAGES
+    if step not in (1, STAGES - 1):
+        raise MeasureError(f"ring edge jumps from tap {stage[0]} to tap {stage[1]}")
+    broken = np.nonzero((np.diff(stage) % STAGES != step) | (direction[1:] == direction[:-1]))[0]
+    if broken.size:
+        k = broken[0]
+        raise MeasureError(
+            f"ring sequence broken at {times[k + 1]:.4e} s: tap {stage[k]} then tap {stage[k + 1]}"
+            " (lost, doubled or multiple edges)")
+    return times
+
+
+def frequency(events, start=None, stop=None):
+    """Ring frequency from whole periods of transitions inside [start, stop].
+
+    Every period spans all 30 tap crossings, so stage mismatch cancels. Each
+    transition that has a partner one period later adds one period estimate.
+    """
+    events = _window(events, start, stop)
+    if events.size < PER_PERIOD + 1:
+        raise MeasureError(
+            f"window holds {events.size} transitions, one whole period needs {PER_PERIOD + 1}")
+    periods = events[PER_PERIOD:] - events[:-PER_PERIOD]
+    return 1.0 / periods.mean()
+
+
+def phase(events, instant):
+    """Ring phase in transitions at an instant, interpolated between transitions."""
+    events = np.asarray(events, dtype=float)
+    if not events[0] <= instant <= events[-1]:
+        raise MeasureError(f"instant {instant:.4e} s lies outside the transitions seen")
+    k = min(np.searchsorted(events, instant, side="right") - 1, events.size - 2)
+    return k + (instant - events[k]) / (events[k + 1] - events[k])
+
+
+def _window(events, start, stop):
+    events = np.asarray(events, dtype=float)
+    if start is not None:
+        events = events[events >= start]
+    if stop is not None:
+        events = events[events <= stop]
+    return events

@@ -1,0 +1,203 @@
+# =============================================================================
+# tests/test_post.py  Bench figures from synthetic records
+# =============================================================================
+import numpy as np
+import pytest
+
+from measure import post
+from ringwave import RAIL, events_of, tap_waves, write_table
+
+VDD = 1.2
+VCM = 0.8
+F0 = 1.8e6
+DEPTH = 1 / 3
+BEND = 0.01
+
+
+def ring_a(vid):
+    x = vid / 200.0
+    return F0 * (1 + DEPTH * x + BEND * x**3) * 1.01
+
+
+def ring_b(vid):
+    return F0 * (1 - DEPTH * vid / 200.0)
+
+
+def record(tmp_path, name, schedule, stop, step=1e-9, supply=None, law_a=None):
+    """Tap waveforms of both rings over an input schedule of (start, mV)."""
+    time = np.arange(0, stop, step)
+    starts = np.array([start for start, _ in schedule])
+    values = np.array([vid for _, vid in schedule])
+
+    def vid_at(t):
+        return values[np.searchsorted(starts, t, side="right") - 1]
+
+    columns = [time, np.full_like(time, VDD) if supply is None else supply(time),
+               np.where(time > 100e-9, VDD, 0.0)]
+    vid = vid_at(time)
+    columns += [VCM + vid / 2000, VCM - vid / 2000]
+    names = ["time", "v(vdd)", "v(en)", "v(sp)", "v(sn)"]
+    laws = (("a", law_a or (lambda v, t: ring_a(v))), ("b", lambda v, t: ring_b(v)))
+    for ring, law in laws:
+        events, taps = events_of(lambda t: law(vid_at(t), t), 150e-9, stop)
+        columns += tap_waves(time, events, taps, ramp=10e-9, level=RAIL)
+        names += [f"v(xdut.tap{ring}{k})" for k in range(15)]
+    write_table(tmp_path / f"{name}.txt", names, columns)
+    return tmp_path
+
+
+def figures(capsys, bench, folder):
+    assert post.main(["post", bench, str(folder)]) == 0
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1])
+            for line in out.splitlines() if " = " in line and not line.startswith("#")}
+
+
+def test_tuning_figures(tmp_path, capsys):
+    inputs = np.linspace(-200, 200, 9)
+    schedule = [(0.0, inputs[0])] + [(2.6e-6 + 1.3e-6 * k, vid) for k, vid in enumerate(inputs[1:])]
+    folder = record(tmp_path, "tuning", schedule, 2.6e-6 + 1.3e-6 * 8)
+    found = figures(capsys, "tuning", folder)
+
+    difference = np.array([ring_a(v) - ring_b(v) for v in inputs])
+    line = difference[0] + (difference[-1] - difference[0]) * (inputs + 200) / 400
+    assert found["inl_pct"] == pytest.approx(100 * np.max(np.abs(difference - line)) / (difference[-1] - difference[0]), rel=2e-3)
+    every = [law(v) for v in inputs for law in (ring_a, ring_b)]
+    assert found["fmin_mhz"] == pytest.approx(min(every) / 1e6, rel=1e-3)
+    assert found["fmax_mhz"] == pytest.approx(max(every) / 1e6, rel=1e-3)
+    assert found["offset_pct"] == pytest.approx(100 * (ring_a(0) - ring_b(0)) / (difference[-1] - difference[0]), rel=2e-3)
+
+
+def test_offset_sign_and_size(tmp_path, capsys):
+    folder = record(tmp_path, "offset", [(0.0, 0.0), (2.9e-6, 200.0)], 4.6e-6)
+    found = figures(capsys, "offset", folder)
+    middle = ring_a(0) - ring_b(0)
+    full = ring_a(200) - ring_b(200)
+    assert found["offset_pct"] == pytest.approx(100 * middle / (2 * (full - middle)), rel=2e-3)
+    assert found["offset_pct"] > 0
+
+
+def test_supply_shift_of_a_known_gain_step(tmp_path, capsys):
+    # ring a runs 0.5% fast once the supply has stepped up by 100 mV
+    def supply(time):
+        return np.where(time < 4.6e-6, VDD, np.where(time < 8.5e-6, VDD + 0.1, VDD - 0.1))
+
+    def stepped(vid, time):
+        return ring_a(vid) * np.where(supply(time) > VDD + 0.05, 1.005, 1.0)
+
+    steps = [(0.0, 200.0), (2.9e-6, -200.0), (4.6e-6, 200.0), (6.5e-6, -200.0), (8.5e-6, 200.0), (10.4e-6, -200.0)]
+    folder = record(tmp_path, "supply", steps, 12.3e-6, supply=supply, law_a=stepped)
+    found = figures(capsys, "supply", folder)
+    span = (ring_a(200) - ring_b(200)) - (ring_a(-200) - ring_b(-200))
+    assert found["shift_pct"] == pytest.approx(100 * 0.005 * ring_a(200) / span, rel=2e-2)
+
+
+def test_supply_outside_its_range_fails(tmp_path, capsys):
+    steps = [(0.0, 200.0), (2.9e-6, -200.0), (4.6e-6, 200.0), (6.5e-6, -200.0), (8.5e-6, 200.0), (10.4e-6, -200.0)]
+    folder = record(tmp_path, "supply", steps, 12.3e-6, supply=lambda t: np.where(t < 4.6e-6, VDD, 1.42))
+    assert post.main(["post", "supply", str(folder)]) == 1
+    assert "outside its range" in capsys.readouterr().err
+
+
+def test_garbled_record_fails(tmp_path, capsys):
+    folder = record(tmp_path, "offset", [(0.0, 0.0), (2.9e-6, 200.0)], 4.6e-6)
+    text = (folder / "offset.txt").read_text().splitlines()
+    text[500] = text[500].replace("e", "x", 1)
+    (folder / "offset.txt").write_text("\n".join(text))
+    assert post.main(["post", "offset", str(folder)]) == 1
+    assert "not a number" in capsys.readouterr().err
+
+
+def test_missing_record_fails(tmp_path, capsys):
+    assert post.main(["post", "tuning", str(tmp_path)]) == 1
+    assert "no such table" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+# Whole-converter record
+# -----------------------------------------------------------------------------
+
+PERIOD = 100e-9
+ENABLE = 200e-9
+
+
+def convert_record(tmp_path, drop=None, rail_tau=0.1e-6, tune_tau=0.15e-6):
+    step = 1e-9
+    time = np.arange(0, 5.2e-6, step)
+    schedule = [(0.0, 200.0), (2.5e-6, -200.0), (3.9e-6, 0.0)]
+    starts = np.array([start for start, _ in schedule])
+    values = np.array([vid for _, vid in schedule])
+
+    def vid_at(t):
+        return values[np.searchsorted(starts, t, side="right") - 1]
+
+    vid = vid_at(time)
+    awake = np.clip(time - ENABLE, 0, None)
+    rail = 0.85 * (1 - np.exp(-awake / rail_tau))
+    current = 3e-6 * (1 - np.exp(-awake / tune_tau))
+    clock_phase = ((time - 250e-9) % PERIOD) / PERIOD
+    clock = np.where((time >= 250e-9) & (clock_phase < 0.5), VDD, 0.0)
+    edges = 250e-9 + PERIOD * np.arange(int((time[-1] - 250e-9) / PERIOD) + 1)
+
+    names = ["time", "v(vdd)", "i(vdd)", "v(en)", "v(clk)", "v(sp)", "v(sn)", "v(xdut.rail)",
+             "v(xdut.xcore.xv2ia.isense)", "v(xdut.xcore.itune_a)",
+             "v(xdut.xcore.xv2ib.isense)", "v(xdut.xcore.itune_b)"]
+    x = vid / 200.0
+    columns = [time, np.full_like(time, VDD), np.full_like(time, -100e-6), np.where(time > ENABLE, VDD, 0.0),
+               clock, VCM + vid / 2000, VCM - vid / 2000, rail,
+               0.5 + 1e4 * current * (1 + x / 3), np.full_like(time, 0.5),
+               0.5 + 1e4 * current * (1 - x / 3), np.full_like(time, 0.5)]
+    flag_columns = []
+    for ring, law in (("a", ring_a), ("b", ring_b)):
+        events, taps = events_of(lambda t: law(vid_at(t)), 1.0e-6, time[-1])
+        columns += tap_waves(time, events, taps, ramp=10e-9, level=RAIL)
+        names += [f"v(xdut.tap{ring}{k})" for k in range(15)]
+        for tap in range(15):
+            arrived = events[taps == tap] + 3e-9
+            flag = np.zeros_like(time)
+            for n in range(1, len(edges)):
+                if ((arrived > edges[n - 1]) & (arrived <= edges[n])).sum() % 2:
+                    flag[(time >= edges[n] + 1e-9) & (time < edges[n] + PERIOD)] = VDD
+            if drop == (ring, tap):
+                flag[(time > 1.6e-6) & (time < 2.3e-6)] = 0.0
+            flag_columns.append(flag)
+    names += [f"v(x{ring}{k})" for ring in "ab" for k in range(15)]
+    write_table(tmp_path / "convert.txt", names, columns + flag_columns)
+    return tmp_path
+
+
+def test_convert_figures(tmp_path, capsys):
+    found = figures(capsys, "convert", convert_record(tmp_path))
+    assert found["settle_us"] == pytest.approx(0.15 * np.log(100), rel=1e-2)
+    assert found["missed"] == 0
+    expected = 30 * ((ring_a(200) - ring_b(200)) - (ring_a(-200) - ring_b(-200))) / 10e6
+    assert found["span_lsb"] == pytest.approx(expected, abs=0.15)
+    assert found["supply_uw"] == pytest.approx(VDD * 100 + 50, rel=1e-3)
+
+
+def test_convert_rail_slower_than_current(tmp_path, capsys):
+    found = figures(capsys, "convert", convert_record(tmp_path, rail_tau=0.2e-6, tune_tau=0.05e-6))
+    assert found["settle_us"] == pytest.approx(0.2 * np.log(100), rel=1e-2)
+
+
+def test_convert_counts_a_lost_flag(tmp_path, capsys):
+    found = figures(capsys, "convert", convert_record(tmp_path, drop=("b", 7)))
+    assert found["missed"] >= 1
+
+
+def test_stability_rail_wake(tmp_path, capsys):
+    time = np.arange(0, 3.2e-6, 1e-9)
+    awake = np.clip(time - 100e-9, 0, None)
+    rail = 0.85 * (1 - np.exp(-awake / 0.1e-6))
+    write_table(tmp_path / "stability.txt", ["time", "v(rail)", "v(en)", "v(vdd)"],
+                [time, rail, np.where(time > 100e-9, VDD, 0.0), np.full_like(time, VDD)])
+    found = figures(capsys, "stability", tmp_path)
+    assert found["rail_wake_us"] == pytest.approx(0.1 * np.log(100), rel=1e-2)
+
+
+def test_stability_rail_never_settling_fails(tmp_path, capsys):
+    time = np.arange(0, 3.2e-6, 1e-9)
+    rail = 0.85 + 0.05 * np.sin(2 * np.pi * 1e6 * time)
+    write_table(tmp_path / "stability.txt", ["time", "v(rail)", "v(en)", "v(vdd)"],
+                [time, rail, np.where(time > 100e-9, VDD, 0.0), np.full_like(time, VDD)])
+    assert post.main(["post", "stability", str(tmp_path)]) == 1
