@@ -45,13 +45,18 @@ vload load_end 0 {vref*rings}
 * keeps the operating point.
 vinj  fb rail_out dc 0 ac 1
 
+* The beta multiplier has a zero-current operating point too, so the AC
+* operating point is started at the running one.
+.nodeset v(xdut.xbias.pgate)={vdd-0.5} v(xdut.xbias.ncas)=0.6 v(xdut.xbias.ngate)=0.2
+.nodeset v(rail)=0.85 v(rail_out)=0.85
+
 .options method=gear reltol=1e-4
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save i(vrail) v(rail) v(en)
+save i(vrail) v(rail) v(en) v(vdd)
 tran 0.5n 3200n 0 1n
 wrdata stability.txt v(rail) v(en) v(vdd)
 meas tran load_plus  avg i(vrail) from=1200n to=2200n

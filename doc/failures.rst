@@ -168,10 +168,15 @@ simulations in ngspice at the corner named.
        fb at its starting voltage.
      - The load's far end sits at vref while the rings run, and the loop is
        broken by a series source at fb.
-   * - The whole converter stops with 'timestep too small' between 0.38 and
-       0.73 us after en at typ, whatever the tolerances, integration method,
-       maximum step, gmin or rshunt.
-     - Not found. Runs with the clock held low, or with the taps' input stage
-       alone, go through. Ideal resistors or capacitors in place of the kit's
-       do not help.
-     - Open.
+   * - The whole converter stops with 'timestep too small' between 0.15 and
+       0.73 us after en at typ, whatever the tolerances (reltol 1e-3 to
+       1e-5, abstol, vntol, chgtol, itl4), integration method (Gear of first
+       and second order, trapezoidal), maximum step, gmin, rshunt or cshunt.
+     - Not found. The run goes through with vdd_sw forced by an ideal source,
+       with the clock held low until 0.6 us, and in every bench that stops at
+       the taps' input stage. It still stops with the kit's resistors or
+       capacitors replaced by ideal ones, with 20 pF of decoupling on vdd_sw,
+       with one header instead of two, without the vdd_sw discharge device,
+       with the supply-good detector fed from en, or with the clock buffers on
+       vdd. A single tap channel fed with the same waveforms runs through.
+     - Open. The convert bench gives no figure until it is found.
