@@ -42,7 +42,7 @@ signoff: build
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
-	    tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)$$' || status=1; \
+	    tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
 	done; exit $$status
 
 check: deps build test

@@ -89,6 +89,16 @@ test or run that covers it.
      - Row startup, the printed branch_pct, and the planted dead-branch
        fault.
 
+The three serious findings were checked at their own corners on the
+schematic. The sign-off run of commit 52d5c08 gave a lowest ring frequency of
+0.503 MHz at slow_cold, so the range holds with 0.6% of margin, while INL
+there is 0.589% of span and misses its row. The same run gave 0.303 uA of
+power-down current at fast_hot. The rail woke to within 1% in 0.42 us at
+slow_cold in the stability bench's transient (`signoff sim` of that bench at
+slow_cold, its record measured with `python3 -m measure.post stability`). The
+wake-up row itself has no figure yet, because the convert bench does not run
+through.
+
 2 Second review
 ===============
 

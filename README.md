@@ -21,7 +21,35 @@ cap_cmim capacitors. The registers and XOR gates are the kit's sg13g2_stdcell tr
 
 ## 1 Results
 
-RESULTS_TABLE
+All figures below come from one run, `make check` on a clean clone of commit 52d5c08
+(signoff run of signoff/vco_adc.toml), and all are simulated on the schematic with estimated wire
+loads. Nothing is simulated on an extracted layout or on the model yet. The following table gives
+the worst figure of each row over the corners and common modes it is judged at.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| wakeup | at most 1 us | no figure | convert bench | pending |
+| inl | at most 0.5% of span | 0.589% | slow_cold, vcm 0.77 V | pending |
+| ring_fmin | at least 0.5 MHz | 0.503 MHz | slow_cold, vcm 0.77 V | met |
+| ring_fmax | at most 4 MHz | 3.04 MHz | fast_hot, vcm 0.83 V | met |
+| supply_shift | at most 1% of span | 2.14% | fast_hot | pending |
+| offset | \|mean\| + 3 sigma at most 3% of span | 7.58% (mean -0.88%, sigma 2.24%, 30 samples) | typ | pending |
+| offset_nominal | within 3% of span | -0.246% | fast_hot, vcm 0.83 V | met |
+| power | at most 200 uW | no figure | convert bench | pending |
+| powerdown | at most 2 uA | 0.303 uA | fast_hot | met |
+| function | 0 transitions missed | no figure | convert bench | pending |
+| function_typ | at least 4 LSB | no figure | convert bench | pending |
+| stability | at least 45 deg | 67.2 deg at typ, 76.7 deg at fast_hot, no figure at slow_cold | stability bench | pending |
+| startup | 0.99 to 1.01 | 0.999995 to 1.000008 | every corner | met |
+| sndr, model_agreement | | not built | | pending |
+| logic and flow rows | | not built | | pending |
+
+The convert bench, the only whole-circuit transient, stops with ngspice's 'timestep too small' at
+0.21 us after en at fast_hot and 0.38 us at typ, and runs into the 30-minute run limit at slow_cold.
+Its cause is not found yet and is described in doc/failures.rst. The stability bench also reports
+the rail's wake-up from en to within 1%: 0.40 us at typ and 0.31 us at fast_hot in the same run,
+and 0.42 us at slow_cold in a separate `signoff sim` of that bench, whose AC part has no result there.
+The planted dead start-up fault is caught by the startup row.
 
 ## 2 Use
 
