@@ -45,7 +45,8 @@ the worst figure of each row over the corners and common modes it is judged at.
 | logic and flow rows | | not built | | pending |
 
 The convert bench, the only whole-circuit transient, stops with ngspice's 'timestep too small' at
-0.21 us after en at fast_hot and 0.38 us at typ, and runs into the 30-minute run limit at slow_cold.
+0.21 us after en at fast_hot and 0.38 us at typ, and did not finish within 30 minutes at slow_cold.
+The bench is now cut at 10 minutes a run until this is mended.
 Its cause is not found yet and is described in doc/failures.rst. The stability bench also reports
 the rail's wake-up from en to within 1%: 0.40 us at typ and 0.31 us at fast_hot in the same run,
 and 0.42 us at slow_cold in a separate `signoff sim` of that bench, whose AC part has no result there.
