@@ -180,3 +180,17 @@ simulations in ngspice at the corner named.
        with the supply-good detector fed from en, or with the clock buffers on
        vdd. A single tap channel fed with the same waveforms runs through.
      - Open. The convert bench gives no figure until it is found.
+   * - Tuning and supply benches gave no figure at slow_cold.
+     - Their windows held fewer than the 31 transitions of one whole period
+       of the slowest ring, which runs near 0.5 MHz at -FS there.
+     - Windows of 2.6 us at full scale, shorter towards mid-scale.
+   * - The stability bench gave no figure at slow_cold.
+     - Its AC operating point does not converge there. Gmin and source
+       stepping fail with NaN node voltages, and the bias lands in its
+       zero-current state. Nodesets at the running bias did not help.
+     - Open. The transient part of the same bench still gives the rail's
+       wake-up at slow_cold.
+   * - CI failed on a sign-off that ended SIGNOFF OPEN.
+     - The Makefile expected the verdict alone on the last line, which also
+       carries a summary.
+     - The check accepts the verdict followed by its summary.
