@@ -6,7 +6,7 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES := numpy scipy matplotlib pytest
 
-.PHONY: all deps build test signoff check clean
+.PHONY: all deps build test signoff convert convert-typ check clean
 
 all: build
 
@@ -45,9 +45,22 @@ signoff: build
 	    tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
 	done; exit $$status
 
+# The whole-converter transient, outside the sign-off because its three
+# corners do not fit the CPU budget. convert runs every corner of its rows,
+# convert-typ the typical corner that CI runs beside the sign-off.
+convert: build
+	signoff sim records/vco_adc.toml convert --out build/signoff/convert
+
+convert-typ: build
+	signoff sim records/vco_adc.toml convert --corner typ --out build/signoff/convert_typ
+
 check: deps build test
 	@mkdir -p build
-	@$(MAKE) --no-print-directory signoff; status=$$?; \
+	@( $(MAKE) --no-print-directory convert-typ > build/convert_typ.log 2>&1; echo $$? > build/convert_typ.status ) & \
+	    $(MAKE) --no-print-directory signoff; status=$$?; wait; \
+	    echo "== whole-converter transient at typ (records/vco_adc.toml, not a sign-off)"; \
+	    cat build/convert_typ.log; \
+	    test "$$(cat build/convert_typ.status)" = 0 || { echo "convert-typ failed"; status=1; }; \
 	    echo "== signoff/pending"; cat signoff/pending; \
 	    echo "== CPU time of each bench"; $(PYTHON) -m measure.runtime build/signoff; \
 	    exit $$status

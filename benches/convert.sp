@@ -10,14 +10,14 @@ convert bench: whole converter from power-down at +FS, then -FS and mid-scale
 vdd  vdd  0 {vdd}
 vref vref 0 {vref}
 
-ven  en   0 pwl(0 0 100n 0 101n {vdd})
-vclk clk  0 pulse(0 {vdd} 150n 1n 1n 49n 100n)
+ven  en   0 pwl(0 0 50n 0 51n {vdd})
+vclk clk  0 pulse(0 {vdd} 100n 1n 1n 49n 100n)
 
 * input through the divider's 50 kOhm
-vp   sp   0 pwl( 0 {vcm+0.1} 2300n {vcm+0.1} 2301n {vcm-0.1} 3400n {vcm-0.1} 3401n
-+ {vcm})
-vn   sn   0 pwl( 0 {vcm-0.1} 2300n {vcm-0.1} 2301n {vcm+0.1} 3400n {vcm+0.1} 3401n
-+ {vcm})
+* +FS through the wake-up and eight samples, eight samples at -FS, then
+* three clock periods at mid-scale for the supply power
+vp   sp   0 pwl(0 {vcm+0.1} 1650n {vcm+0.1} 1651n {vcm-0.1} 2620n {vcm-0.1} 2621n {vcm})
+vn   sn   0 pwl(0 {vcm-0.1} 1650n {vcm-0.1} 1651n {vcm+0.1} 2620n {vcm+0.1} 2621n {vcm})
 xrp  sp   vinp 0 rppd w=1u l=190u
 xrn  sn   vinn 0 rppd w=1u l=190u
 
@@ -65,7 +65,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-save v(vdd) i(vdd) v(en) v(clk) v(sp) v(sn) v(xdut.rail) v(xdut.xcore.xv2ia.isense)
+save v(vdd) i(vdd) v(en) v(clk) v(sp) v(sn) v(rst_n) v(xdut.rail) v(xdut.xcore.xv2ia.isense)
 + v(xdut.xcore.itune_a) v(xdut.xcore.xv2ib.isense) v(xdut.xcore.itune_b) v(xdut.tapa0)
 + v(xdut.tapa1) v(xdut.tapa2) v(xdut.tapa3) v(xdut.tapa4) v(xdut.tapa5) v(xdut.tapa6)
 + v(xdut.tapa7) v(xdut.tapa8) v(xdut.tapa9) v(xdut.tapa10) v(xdut.tapa11) v(xdut.tapa12)
@@ -75,8 +75,11 @@ save v(vdd) i(vdd) v(en) v(clk) v(sp) v(sn) v(xdut.rail) v(xdut.xcore.xv2ia.isen
 + v(xa1) v(xa2) v(xa3) v(xa4) v(xa5) v(xa6) v(xa7) v(xa8) v(xa9) v(xa10) v(xa11) v(xa12)
 + v(xa13) v(xa14) v(xb0) v(xb1) v(xb2) v(xb3) v(xb4) v(xb5) v(xb6) v(xb7) v(xb8) v(xb9)
 + v(xb10) v(xb11) v(xb12) v(xb13) v(xb14)
-tran 0.5n 4300n 0 1n
-wrdata convert.txt v(vdd) i(vdd) v(en) v(clk) v(sp) v(sn) v(xdut.rail)
+* A 1 ns maximum step let one Newton step span a whole level-restore flip,
+* which stopped the run every 20 to 50 ns at typ. At 0.25 ns it took the
+* same number of iterations and did not stop in a 100 ns test.
+tran 0.5n 3110n 0 0.25n
+wrdata convert.txt v(vdd) i(vdd) v(en) v(clk) v(sp) v(sn) v(rst_n) v(xdut.rail)
 + v(xdut.xcore.xv2ia.isense) v(xdut.xcore.itune_a) v(xdut.xcore.xv2ib.isense)
 + v(xdut.xcore.itune_b) v(xdut.tapa0) v(xdut.tapa1) v(xdut.tapa2) v(xdut.tapa3)
 + v(xdut.tapa4) v(xdut.tapa5) v(xdut.tapa6) v(xdut.tapa7) v(xdut.tapa8) v(xdut.tapa9)

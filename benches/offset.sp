@@ -10,11 +10,13 @@ offset bench: mid-scale and +FS under one mismatch sample, clock held low
 vdd  vdd  0 {vdd}
 vref vref 0 {vref}
 
-ven  en   0 pwl(0 0 100n 0 101n {vdd})
+ven  en   0 pwl(0 0 50n 0 51n {vdd})
 
 * input through the divider's 50 kOhm
-vp   sp   0 pwl( 0 {vcm} 2350n {vcm} 2351n {vcm+0.1})
-vn   sn   0 pwl( 0 {vcm} 2350n {vcm} 2351n {vcm-0.1})
+* mid-scale from the wake-up limit, then +FS, each window longer than one
+* period of the slower ring at typ, where the samples are drawn
+vp   sp   0 pwl( 0 {vcm} 1750n {vcm} 1751n {vcm+0.1})
+vn   sn   0 pwl( 0 {vcm} 1750n {vcm} 1751n {vcm-0.1})
 xrp  sp   vinp 0 rppd w=1u l=190u
 xrn  sn   vinn 0 rppd w=1u l=190u
 
@@ -35,7 +37,7 @@ save v(vdd) v(en) v(sp) v(sn) v(xdut.tapa0) v(xdut.tapa1) v(xdut.tapa2) v(xdut.t
 + v(xdut.tapb0) v(xdut.tapb1) v(xdut.tapb2) v(xdut.tapb3) v(xdut.tapb4) v(xdut.tapb5)
 + v(xdut.tapb6) v(xdut.tapb7) v(xdut.tapb8) v(xdut.tapb9) v(xdut.tapb10) v(xdut.tapb11)
 + v(xdut.tapb12) v(xdut.tapb13) v(xdut.tapb14)
-tran 0.5n 4300n 0 1n
+tran 0.5n 2850n 0 1n
 wrdata offset.txt v(vdd) v(en) v(sp) v(sn) v(xdut.tapa0) v(xdut.tapa1) v(xdut.tapa2)
 + v(xdut.tapa3) v(xdut.tapa4) v(xdut.tapa5) v(xdut.tapa6) v(xdut.tapa7) v(xdut.tapa8)
 + v(xdut.tapa9) v(xdut.tapa10) v(xdut.tapa11) v(xdut.tapa12) v(xdut.tapa13)

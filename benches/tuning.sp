@@ -28,7 +28,10 @@ xrn  sn   vinn 0 rppd w=1u l=190u
 xdut vdd 0 en en vref vinp vinn rail rail rail analog_path
 
 
-.options method=gear reltol=1e-4
+* reltol 1e-3 moved no figure by more than 0.025% of span or 0.0012 MHz
+* against 1e-4 (typ vcm 0.77, slow_cold both vcm) and saves about a fifth of
+* the run time.
+.options method=gear reltol=1e-3
 
 .control
 set wr_singlescale

@@ -150,6 +150,31 @@ simulations in ngspice at the corner named.
        13.5 uA budget.
      - Clock energy of the kit registers.
      - Open.
+   * - The cross-coupled level shifters fought their loads while the rail
+       ramped, with the low node at -0.13 V and about 300 uA from vdd at
+       typ, and the whole-converter transient stopped there.
+     - A pull-down driven from a rail below about 0.77 V cannot overpower
+       the cross-coupled load.
+     - An inverter on vdd_sw with a stacked pull-up takes the rail-level
+       signal, with no latch to fight. Its crowbar current with 0.85 V at
+       the input is 21 nA at typ and 1.7 uA at ff, 1.32 V, 105 C (DC runs
+       of one stage). The rail buffer before it was dropped, because the
+       XOR flags a change of either polarity.
+   * - vdd_sw drooped about 45 mV at each clock edge.
+     - The header gate was held only by a weak stack and followed vdd_sw.
+     - Once power_good is up, the header gate is tied to vss by a strong
+       pair in series with an en switch.
+   * - Every tap channel of a ring crossed its level-restore trip at the same
+       instant, first as the rail ramped through about 0.5 V and again when
+       the odd taps rose together on the arrival of the tuning current. The
+       whole-converter transient stopped at each such instant (254, 329 ns
+       at typ).
+     - vdd_sw was up before the rail, and the odd taps were left to their
+       starved stages while the ring was held.
+     - The odd taps are preset to the rail while the even taps are clamped
+       low, and the headers wait for a rail-good sensor on vdd (trip 0.52 to
+       0.73 V in DC runs at the corners, above the rings' release). The
+       typ transient then ran through the wake-up to 550 ns without a stop.
 
 1.5 Benches
 -----------
@@ -172,14 +197,25 @@ simulations in ngspice at the corner named.
        0.73 us after en at typ, whatever the tolerances (reltol 1e-3 to
        1e-5, abstol, vntol, chgtol, itl4), integration method (Gear of first
        and second order, trapezoidal), maximum step, gmin, rshunt or cshunt.
-     - Not found. The run goes through with vdd_sw forced by an ideal source,
-       with the clock held low until 0.6 us, and in every bench that stops at
-       the taps' input stage. It still stops with the kit's resistors or
-       capacitors replaced by ideal ones, with 20 pF of decoupling on vdd_sw,
-       with one header instead of two, without the vdd_sw discharge device,
-       with the supply-good detector fed from en, or with the clock buffers on
-       vdd. A single tap channel fed with the same waveforms runs through.
-     - Open. The convert bench gives no figure until it is found.
+     - The kit's PSP and rppd models have no Newton limiting, and ngspice
+       retries a rejected step from the diverged iterate, so one step that
+       diverges ends the run. The solution is NaN at the stop, and the node
+       named in the message is only the first of the matrix. In the saved
+       runs every stop fell where many tap channels crossed a trip together
+       (see the tap detectors above), or where one level-restore stage
+       flipped inside a single 1 ns step, most often at a clock edge. With
+       vdd_sw forced by an ideal source a 100 ns stretch of the running
+       converter went through, and with the real vdd_sw it stopped after
+       22 to 95 ns whatever its decoupling (1.35 pF, 43 pF, an ideal
+       capacitor), headers (or a resistor in their place), supply detector,
+       itl4 (50, 200) or rshunt (1e9 to 1e12 ohm).
+     - The channels' sequencing fixes above, a maximum step of 0.25 ns,
+       which ran the same stretch through with the same number of Newton
+       iterations (2698 against 2697 at 1 ns with the ideal vdd_sw), and a
+       convert bench that runs in segments. After a stop it restarts from
+       the last accepted point with every node held by .ic, 10 ps steps for
+       2 ns, then its own step. A restart took the run through every event
+       at which it had stopped.
    * - Tuning and supply benches gave no figure at slow_cold.
      - Their windows held fewer than the 31 transitions of one whole period
        of the slowest ring, which runs near 0.5 MHz at -FS there.

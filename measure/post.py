@@ -23,6 +23,8 @@ RAIL = 0.85
 THRESHOLD = RAIL / 2
 HYSTERESIS = RAIL / 10
 WAKE = 1.2e-6
+WAKE_LIMIT = 1.0e-6
+SETTLED_SPAN = 500e-9
 SETTLE = 150e-9
 SUPPLY_SETTLE = 300e-9
 SENSE_OHMS = 10e3
@@ -77,9 +79,9 @@ def ring_events(table, ring, start):
     return transitions(table.x[keep], waves, THRESHOLD, HYSTERESIS)
 
 
-def windows_after(table, settle):
+def windows_after(table, settle, wake=WAKE):
     """Measurement windows, one per input plateau, the first after wake-up."""
-    woken = enable_time(table) + WAKE
+    woken = enable_time(table) + wake
     windows = []
     for start, stop, vid in plateaus(table):
         begin = max(start + settle, woken)
@@ -89,7 +91,7 @@ def windows_after(table, settle):
 
 
 def ring_frequencies(table, windows):
-    woken = enable_time(table) + WAKE
+    woken = windows[0][0]
     events = {ring: ring_events(table, ring, woken) for ring in "ab"}
     return [(vid, frequency(events["a"], begin, stop), frequency(events["b"], begin, stop))
             for begin, stop, vid in windows]
@@ -125,7 +127,7 @@ def tuning(folder):
 
 def offset(folder):
     table = read(folder / "offset.txt")
-    points = ring_frequencies(table, windows_after(table, SETTLE))
+    points = ring_frequencies(table, windows_after(table, SETTLE, WAKE_LIMIT))
     if [vid for vid, _, _ in points] != [0.0, 200.0]:
         raise MeasureError("offset bench needs a mid-scale window then a +FS window")
     middle = points[0][1] - points[0][2]
@@ -168,8 +170,12 @@ def convert(folder):
         raise MeasureError("convert bench needs +FS, -FS and mid-scale plateaus")
 
     # wake-up of rail and differential tuning current, at +FS
-    woken = start + WAKE
-    settled = (time >= woken) & (time <= steps[0][1])
+    # The settled values are the means over the last part of the +FS
+    # plateau, after the wake-up row's limit.
+    woken = start + WAKE_LIMIT
+    if steps[0][1] - SETTLED_SPAN < woken:
+        raise MeasureError("the +FS plateau ends too soon after the wake-up limit")
+    settled = (time >= steps[0][1] - SETTLED_SPAN) & (time <= steps[0][1])
     rail = table["v(xdut.rail)"]
     tune_a = table["v(xdut.xcore.xv2ia.isense)"] - table["v(xdut.xcore.itune_a)"]
     tune_b = table["v(xdut.xcore.xv2ib.isense)"] - table["v(xdut.xcore.itune_b)"]
@@ -181,19 +187,29 @@ def convert(folder):
     report("settle_us", 1e6 * max(rail_time, tune_time))
 
     # flags per sample and lost transitions
+    # The first clock edge after the reset release compares against cleared
+    # registers, so counting starts with the edge after it.
     edges = clock_edges(time, table["v(clk)"], vdd)
     edges = edges[edges + FLAG_DELAY < time[-1]]
+    released, directions = crossings(time, table["v(rst_n)"], vdd / 2, vdd / 10)
+    if released.size != 1 or directions[0] != 1:
+        raise MeasureError(f"expected one rising edge of rst_n, found {released.size} edges")
+    counted = edges[edges > released[0]]
+    if counted.size == 0:
+        raise MeasureError("no clock edge after the reset release")
     flags = {ring: sample(time, [table[f"v(x{ring}{k})"] for k in range(STAGES)], edges, vdd, FLAG_DELAY)
              for ring in "ab"}
     taps = {ring: [crossings(time, table[name], THRESHOLD, HYSTERESIS)[0] for name in tap_names(ring)]
             for ring in "ab"}
     for ring in "ab":
-        ring_events(table, ring, woken)
+        ring_events(table, ring, counted[0])
     lost, means = 0, []
     for begin, stop, vid in steps[:2]:
-        inside = np.nonzero((edges >= max(begin + SETTLE, woken)) & (edges <= stop))[0]
+        inside = np.nonzero((edges >= max(begin + SETTLE, counted[0])) & (edges <= stop))[0]
+        if inside.size < 2:
+            raise MeasureError(f"no samples at {vid:+.0f} mV")
         first, last = int(inside[0]) + 1, int(inside[-1])
-        if last - first < 8:
+        if last - first < 7:
             raise MeasureError(f"fewer than eight samples at {vid:+.0f} mV")
         for ring in "ab":
             lost += missed(flags[ring], taps[ring], edges, first, last, DETECT_LATENCY, DETECT_GUARD)
@@ -205,7 +221,7 @@ def convert(folder):
 
     # mid-scale power over whole clock periods
     begin, stop, _ = steps[2]
-    converter = 1e6 * average_power(time, -table["i(vdd)"], table["v(vdd)"], edges, begin + 2 * SETTLE, stop)
+    converter = 1e6 * average_power(time, -table["i(vdd)"], table["v(vdd)"], edges, begin + SETTLE, stop)
     note(f"converter {converter:.2f} uW from transistors; decimator {DECIMATOR_BUDGET_UW:.0f} uW "
          "is its budget, added until its routed netlist exists")
     report("supply_uw", converter + DECIMATOR_BUDGET_UW)

@@ -3,8 +3,9 @@
 # =============================================================================
 """Seconds of ngspice time per bench, from the run folders of a sign-off.
 
-Each run's command file is written when the run starts and its log when it
-ends, so the difference of their times is the run's wall time. Every run uses
+Each run's command file is written when the run starts and its log (run.log
+of a deck, command.log of a command bench) when it ends, so the difference of
+their times is the run's wall time. Every run uses
 one ngspice thread, so this is its CPU time as long as the machine has a core
 for each run.
 """
@@ -16,8 +17,8 @@ from pathlib import Path
 
 def bench_seconds(root):
     totals, counts = defaultdict(float), defaultdict(int)
-    for command in Path(root).glob("*/spec/*/*/run.log.cmd"):
-        log = command.with_name("run.log")
+    for command in [*Path(root).glob("*/spec/*/*/run.log.cmd"), *Path(root).glob("*/spec/*/*/command.log.cmd")]:
+        log = command.with_suffix("")
         if not log.is_file():
             continue
         bench = command.parent.parent.name

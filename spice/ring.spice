@@ -26,7 +26,8 @@ xinvert_p0 tap0    tap14  top0     rail    sg13_lv_pmos w=4u   l=0.5u  ad=1.36p 
 xinvert_n0 tap0    tap14  bottom0  vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ W/L 4, 1 um2 for threshold matching
 xstarve_n0 bottom0 itune  vss      vss     sg13_lv_nmos w=0.5u l=5u    ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ sets the falling current, W/L 0.1 for matching
 xclamp0    tap0    clamp  vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap low until release
-xload0     tap0    vss    cap_cmim w=4.55u l=4.55u                                                            $ sets f0 = 1.8 MHz at I0 = 2 uA
+xdummy_p0  tap0    rail   rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the preset for equal load
+xload0     tap0    vss    cap_cmim w=4.5u  l=4.5u                                                             $ sets f0 = 1.8 MHz at I0 = 2 uA with the preset load
 
 * stage 1
 xstarve_p1 top1    bias_p rail     rail    sg13_lv_pmos w=2u   l=2u    ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ sets the rising current, W/L 1 for rail headroom
@@ -34,7 +35,8 @@ xinvert_p1 tap1    tap0   top1     rail    sg13_lv_pmos w=4u   l=0.5u  ad=1.36p 
 xinvert_n1 tap1    tap0   bottom1  vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ W/L 4, 1 um2 for threshold matching
 xstarve_n1 bottom1 itune  vss      vss     sg13_lv_nmos w=0.5u l=5u    ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ sets the falling current, W/L 0.1 for matching
 xdummy1    tap1    vss    vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the clamp for equal load
-xload1     tap1    vss    cap_cmim w=4.55u l=4.55u                                                            $ sets f0 = 1.8 MHz at I0 = 2 uA
+xpreset1   tap1    run    rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap at the rail until release
+xload1     tap1    vss    cap_cmim w=4.5u  l=4.5u                                                             $ sets f0 = 1.8 MHz at I0 = 2 uA with the preset load
 
 * stage 2
 xstarve_p2 top2    bias_p rail     rail    sg13_lv_pmos w=2u   l=2u    ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ sets the rising current, W/L 1 for rail headroom
@@ -42,7 +44,8 @@ xinvert_p2 tap2    tap1   top2     rail    sg13_lv_pmos w=4u   l=0.5u  ad=1.36p 
 xinvert_n2 tap2    tap1   bottom2  vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ W/L 4, 1 um2 for threshold matching
 xstarve_n2 bottom2 itune  vss      vss     sg13_lv_nmos w=0.5u l=5u    ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ sets the falling current, W/L 0.1 for matching
 xclamp2    tap2    clamp  vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap low until release
-xload2     tap2    vss    cap_cmim w=4.55u l=4.55u                                                            $ sets f0 = 1.8 MHz at I0 = 2 uA
+xdummy_p2  tap2    rail   rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the preset for equal load
+xload2     tap2    vss    cap_cmim w=4.5u  l=4.5u                                                             $ sets f0 = 1.8 MHz at I0 = 2 uA with the preset load
 
 * stage 3
 xstarve_p3 top3    bias_p rail     rail    sg13_lv_pmos w=2u   l=2u    ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ sets the rising current, W/L 1 for rail headroom
@@ -50,7 +53,8 @@ xinvert_p3 tap3    tap2   top3     rail    sg13_lv_pmos w=4u   l=0.5u  ad=1.36p 
 xinvert_n3 tap3    tap2   bottom3  vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ W/L 4, 1 um2 for threshold matching
 xstarve_n3 bottom3 itune  vss      vss     sg13_lv_nmos w=0.5u l=5u    ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ sets the falling current, W/L 0.1 for matching
 xdummy3    tap3    vss    vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the clamp for equal load
-xload3     tap3    vss    cap_cmim w=4.55u l=4.55u                                                            $ sets f0 = 1.8 MHz at I0 = 2 uA
+xpreset3   tap3    run    rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap at the rail until release
+xload3     tap3    vss    cap_cmim w=4.5u  l=4.5u                                                             $ sets f0 = 1.8 MHz at I0 = 2 uA with the preset load
 
 * stage 4
 xstarve_p4 top4    bias_p rail     rail    sg13_lv_pmos w=2u   l=2u    ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ sets the rising current, W/L 1 for rail headroom
@@ -58,7 +62,8 @@ xinvert_p4 tap4    tap3   top4     rail    sg13_lv_pmos w=4u   l=0.5u  ad=1.36p 
 xinvert_n4 tap4    tap3   bottom4  vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ W/L 4, 1 um2 for threshold matching
 xstarve_n4 bottom4 itune  vss      vss     sg13_lv_nmos w=0.5u l=5u    ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ sets the falling current, W/L 0.1 for matching
 xclamp4    tap4    clamp  vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap low until release
-xload4     tap4    vss    cap_cmim w=4.55u l=4.55u                                                            $ sets f0 = 1.8 MHz at I0 = 2 uA
+xdummy_p4  tap4    rail   rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the preset for equal load
+xload4     tap4    vss    cap_cmim w=4.5u  l=4.5u                                                             $ sets f0 = 1.8 MHz at I0 = 2 uA with the preset load
 
 * stage 5
 xstarve_p5 top5    bias_p rail     rail    sg13_lv_pmos w=2u   l=2u    ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ sets the rising current, W/L 1 for rail headroom
@@ -66,7 +71,8 @@ xinvert_p5 tap5    tap4   top5     rail    sg13_lv_pmos w=4u   l=0.5u  ad=1.36p 
 xinvert_n5 tap5    tap4   bottom5  vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ W/L 4, 1 um2 for threshold matching
 xstarve_n5 bottom5 itune  vss      vss     sg13_lv_nmos w=0.5u l=5u    ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ sets the falling current, W/L 0.1 for matching
 xdummy5    tap5    vss    vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the clamp for equal load
-xload5     tap5    vss    cap_cmim w=4.55u l=4.55u                                                            $ sets f0 = 1.8 MHz at I0 = 2 uA
+xpreset5   tap5    run    rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap at the rail until release
+xload5     tap5    vss    cap_cmim w=4.5u  l=4.5u                                                             $ sets f0 = 1.8 MHz at I0 = 2 uA with the preset load
 
 * stage 6
 xstarve_p6 top6    bias_p rail     rail    sg13_lv_pmos w=2u   l=2u    ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ sets the rising current, W/L 1 for rail headroom
@@ -74,7 +80,8 @@ xinvert_p6 tap6    tap5   top6     rail    sg13_lv_pmos w=4u   l=0.5u  ad=1.36p 
 xinvert_n6 tap6    tap5   bottom6  vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ W/L 4, 1 um2 for threshold matching
 xstarve_n6 bottom6 itune  vss      vss     sg13_lv_nmos w=0.5u l=5u    ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ sets the falling current, W/L 0.1 for matching
 xclamp6    tap6    clamp  vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap low until release
-xload6     tap6    vss    cap_cmim w=4.55u l=4.55u                                                            $ sets f0 = 1.8 MHz at I0 = 2 uA
+xdummy_p6  tap6    rail   rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the preset for equal load
+xload6     tap6    vss    cap_cmim w=4.5u  l=4.5u                                                             $ sets f0 = 1.8 MHz at I0 = 2 uA with the preset load
 
 * stage 7
 xstarve_p7 top7    bias_p rail     rail    sg13_lv_pmos w=2u   l=2u    ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ sets the rising current, W/L 1 for rail headroom
@@ -82,7 +89,8 @@ xinvert_p7 tap7    tap6   top7     rail    sg13_lv_pmos w=4u   l=0.5u  ad=1.36p 
 xinvert_n7 tap7    tap6   bottom7  vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ W/L 4, 1 um2 for threshold matching
 xstarve_n7 bottom7 itune  vss      vss     sg13_lv_nmos w=0.5u l=5u    ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ sets the falling current, W/L 0.1 for matching
 xdummy7    tap7    vss    vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the clamp for equal load
-xload7     tap7    vss    cap_cmim w=4.55u l=4.55u                                                            $ sets f0 = 1.8 MHz at I0 = 2 uA
+xpreset7   tap7    run    rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap at the rail until release
+xload7     tap7    vss    cap_cmim w=4.5u  l=4.5u                                                             $ sets f0 = 1.8 MHz at I0 = 2 uA with the preset load
 
 * stage 8
 xstarve_p8 top8    bias_p rail     rail    sg13_lv_pmos w=2u   l=2u    ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ sets the rising current, W/L 1 for rail headroom
@@ -90,7 +98,8 @@ xinvert_p8 tap8    tap7   top8     rail    sg13_lv_pmos w=4u   l=0.5u  ad=1.36p 
 xinvert_n8 tap8    tap7   bottom8  vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ W/L 4, 1 um2 for threshold matching
 xstarve_n8 bottom8 itune  vss      vss     sg13_lv_nmos w=0.5u l=5u    ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ sets the falling current, W/L 0.1 for matching
 xclamp8    tap8    clamp  vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap low until release
-xload8     tap8    vss    cap_cmim w=4.55u l=4.55u                                                            $ sets f0 = 1.8 MHz at I0 = 2 uA
+xdummy_p8  tap8    rail   rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the preset for equal load
+xload8     tap8    vss    cap_cmim w=4.5u  l=4.5u                                                             $ sets f0 = 1.8 MHz at I0 = 2 uA with the preset load
 
 * stage 9
 xstarve_p9 top9    bias_p rail     rail    sg13_lv_pmos w=2u   l=2u    ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ sets the rising current, W/L 1 for rail headroom
@@ -98,7 +107,8 @@ xinvert_p9 tap9    tap8   top9     rail    sg13_lv_pmos w=4u   l=0.5u  ad=1.36p 
 xinvert_n9 tap9    tap8   bottom9  vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ W/L 4, 1 um2 for threshold matching
 xstarve_n9 bottom9 itune  vss      vss     sg13_lv_nmos w=0.5u l=5u    ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ sets the falling current, W/L 0.1 for matching
 xdummy9    tap9    vss    vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the clamp for equal load
-xload9     tap9    vss    cap_cmim w=4.55u l=4.55u                                                            $ sets f0 = 1.8 MHz at I0 = 2 uA
+xpreset9   tap9    run    rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap at the rail until release
+xload9     tap9    vss    cap_cmim w=4.5u  l=4.5u                                                             $ sets f0 = 1.8 MHz at I0 = 2 uA with the preset load
 
 * stage 10
 xstarve_p10 top10    bias_p rail     rail    sg13_lv_pmos w=2u   l=2u    ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ sets the rising current, W/L 1 for rail headroom
@@ -106,7 +116,8 @@ xinvert_p10 tap10    tap9   top10    rail    sg13_lv_pmos w=4u   l=0.5u  ad=1.36
 xinvert_n10 tap10    tap9   bottom10 vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ W/L 4, 1 um2 for threshold matching
 xstarve_n10 bottom10 itune  vss      vss     sg13_lv_nmos w=0.5u l=5u    ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ sets the falling current, W/L 0.1 for matching
 xclamp10    tap10    clamp  vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap low until release
-xload10     tap10    vss    cap_cmim w=4.55u l=4.55u                                                            $ sets f0 = 1.8 MHz at I0 = 2 uA
+xdummy_p10 tap10   rail   rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the preset for equal load
+xload10     tap10    vss    cap_cmim w=4.5u  l=4.5u                                                             $ sets f0 = 1.8 MHz at I0 = 2 uA with the preset load
 
 * stage 11
 xstarve_p11 top11    bias_p rail     rail    sg13_lv_pmos w=2u   l=2u    ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ sets the rising current, W/L 1 for rail headroom
@@ -114,7 +125,8 @@ xinvert_p11 tap11    tap10  top11    rail    sg13_lv_pmos w=4u   l=0.5u  ad=1.36
 xinvert_n11 tap11    tap10  bottom11 vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ W/L 4, 1 um2 for threshold matching
 xstarve_n11 bottom11 itune  vss      vss     sg13_lv_nmos w=0.5u l=5u    ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ sets the falling current, W/L 0.1 for matching
 xdummy11    tap11    vss    vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the clamp for equal load
-xload11     tap11    vss    cap_cmim w=4.55u l=4.55u                                                            $ sets f0 = 1.8 MHz at I0 = 2 uA
+xpreset11  tap11   run    rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap at the rail until release
+xload11     tap11    vss    cap_cmim w=4.5u  l=4.5u                                                             $ sets f0 = 1.8 MHz at I0 = 2 uA with the preset load
 
 * stage 12
 xstarve_p12 top12    bias_p rail     rail    sg13_lv_pmos w=2u   l=2u    ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ sets the rising current, W/L 1 for rail headroom
@@ -122,7 +134,8 @@ xinvert_p12 tap12    tap11  top12    rail    sg13_lv_pmos w=4u   l=0.5u  ad=1.36
 xinvert_n12 tap12    tap11  bottom12 vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ W/L 4, 1 um2 for threshold matching
 xstarve_n12 bottom12 itune  vss      vss     sg13_lv_nmos w=0.5u l=5u    ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ sets the falling current, W/L 0.1 for matching
 xclamp12    tap12    clamp  vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap low until release
-xload12     tap12    vss    cap_cmim w=4.55u l=4.55u                                                            $ sets f0 = 1.8 MHz at I0 = 2 uA
+xdummy_p12 tap12   rail   rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the preset for equal load
+xload12     tap12    vss    cap_cmim w=4.5u  l=4.5u                                                             $ sets f0 = 1.8 MHz at I0 = 2 uA with the preset load
 
 * stage 13
 xstarve_p13 top13    bias_p rail     rail    sg13_lv_pmos w=2u   l=2u    ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ sets the rising current, W/L 1 for rail headroom
@@ -130,7 +143,8 @@ xinvert_p13 tap13    tap12  top13    rail    sg13_lv_pmos w=4u   l=0.5u  ad=1.36
 xinvert_n13 tap13    tap12  bottom13 vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ W/L 4, 1 um2 for threshold matching
 xstarve_n13 bottom13 itune  vss      vss     sg13_lv_nmos w=0.5u l=5u    ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ sets the falling current, W/L 0.1 for matching
 xdummy13    tap13    vss    vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the clamp for equal load
-xload13     tap13    vss    cap_cmim w=4.55u l=4.55u                                                            $ sets f0 = 1.8 MHz at I0 = 2 uA
+xpreset13  tap13   run    rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap at the rail until release
+xload13     tap13    vss    cap_cmim w=4.5u  l=4.5u                                                             $ sets f0 = 1.8 MHz at I0 = 2 uA with the preset load
 
 * stage 14
 xstarve_p14 top14    bias_p rail     rail    sg13_lv_pmos w=2u   l=2u    ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ sets the rising current, W/L 1 for rail headroom
@@ -138,15 +152,19 @@ xinvert_p14 tap14    tap13  top14    rail    sg13_lv_pmos w=4u   l=0.5u  ad=1.36
 xinvert_n14 tap14    tap13  bottom14 vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p  as=0.68p  pd=4.68u ps=4.68u  $ W/L 4, 1 um2 for threshold matching
 xstarve_n14 bottom14 itune  vss      vss     sg13_lv_nmos w=0.5u l=5u    ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ sets the falling current, W/L 0.1 for matching
 xclamp14    tap14    clamp  vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap low until release
-xload14     tap14    vss    cap_cmim w=4.55u l=4.55u                                                            $ sets f0 = 1.8 MHz at I0 = 2 uA
+xdummy_p14 tap14   rail   rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the preset for equal load
+xload14     tap14    vss    cap_cmim w=4.5u  l=4.5u                                                             $ sets f0 = 1.8 MHz at I0 = 2 uA with the preset load
 
 *------------------------------------------------------------------------------
 * Release of the single edge
 *------------------------------------------------------------------------------
 
-* The even taps are clamped low from power-down until the rail passes about
-* 0.5 V. Only tap0 then disagrees with its input, so exactly one edge is
-* launched. The rail sensor draws about 0.3 uA from vdd while the ring runs.
+* The even taps are clamped low and the odd taps held at the rail from
+* power-down until the rail passes about 0.5 V. Only tap0 then disagrees with
+* its input, so exactly one edge is launched. The odd taps are preset rather
+* than left to their starved stages, because those rose together whenever the
+* tuning current arrived, and every tap channel then flipped at once. The rail
+* sensor draws about 0.3 uA from vdd while the ring runs.
 
 xenable_p  en_b     en       vdd     vdd sg13_lv_pmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u ps=1.68u  $ logic only, minimum size
 xenable_n  en_b     en       vss     vss sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ logic only, minimum size

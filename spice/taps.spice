@@ -15,16 +15,19 @@ XMinputP    tap_n   tap      rail    rail    sg13_lv_pmos w=0.5u  l=0.13u ad=0.1
 *------------------------------------------------------------------------------
 .subckt taps_channel tap x rail vdd_sw vss clock rst_n hold
 
-* rail-domain input and buffer
+* rail-domain input
+* The registers see the inverse of the tap. The XOR flags a change either way,
+* so the polarity does not matter and the rail buffer is left out.
 Xinput      tap     tap_n    rail    vss     tap_input
-XMbufferN   tap_p   tap_n    vss     vss     sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, input edge already sharpened
-XMbufferP   tap_p   tap_n    rail    rail    sg13_lv_pmos w=0.5u  l=0.13u ad=0.170p as=0.170p pd=1.68u ps=1.68u $ balances the weaker PMOS at 0.85 V
 
-* level shifter to vdd_sw
-XMpullN     shift_n tap_p    vss     vss     sg13_lv_nmos w=0.6u  l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ overpowers load with only 0.85 V gate drive
-XMpullP     shift_p tap_n    vss     vss     sg13_lv_nmos w=0.6u  l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ overpowers load with only 0.85 V gate drive
-XMloadN     shift_n shift_p  vdd_sw  vdd_sw  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ narrow so pull-down wins at ff 1.32 V
-XMloadP     shift_p shift_n  vdd_sw  vdd_sw  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ narrow so pull-down wins at ff 1.32 V
+* level restore to vdd_sw
+* A plain inverter with a stacked pull-up takes the rail-level signal. It has
+* no latch to fight while the rail ramps, so it flips cleanly once the rail
+* passes about 0.55 V. The stack is still slightly on with 0.85 V at its gate:
+* 21 nA at typ and 1.7 uA at ff, 1.32 V, 105 C (DC runs of one stage).
+XMpullN     shift_n tap_n    vss     vss     sg13_lv_nmos w=0.6u  l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ trip near 0.5 V against the weak stack
+XMloadTop   shift_m tap_n    vdd_sw  vdd_sw  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stacked, cuts crowbar with a rail-level gate
+XMloadBot   shift_n tap_n    shift_m vdd_sw  sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ stacked, cuts crowbar with a rail-level gate
 XMrestoreN  data    shift_n  vss     vss     sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ light load on shifter node
 XMrestoreP  data    shift_n  vdd_sw  vdd_sw  sg13_lv_pmos w=0.5u  l=0.13u ad=0.170p as=0.170p pd=1.68u ps=1.68u $ symmetric trip for full-swing input
 
@@ -46,10 +49,22 @@ XMclamp     x       hold     vss     vss     sg13_lv_nmos w=0.3u  l=0.13u ad=0.1
 + x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14
 + vdd_sw rst_n
 
-* enable inverse on vdd
-XMgateN1    gate_mid en      vss     vss     sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak stack, slow header turn-on limits inrush
-XMgateN2    header_gate en   gate_mid vss    sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak stack, slow header turn-on limits inrush
+* rail-good sensor on vdd
+* vdd_sw stays off until the rail passes about 0.52 to 0.73 V (DC runs at the
+* corners), above the rings' release. Every tap then sits at a defined level
+* when the level-restore stages get their supply, so no stage crosses its trip
+* on the rail's slow ramp together with all the others.
+XMrailP     rail_low vss     vdd     vdd     sg13_lv_pmos w=0.15u l=20u   ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak pull-up, about 0.1 uA
+XMrailN     rail_low rail    vss     vss     sg13_lv_nmos w=0.15u l=20u   ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long L puts the trip above the ring release
+XMrailGoodP rail_good rail_low vdd   vdd     sg13_lv_pmos w=0.5u  l=0.13u ad=0.170p as=0.170p pd=1.68u ps=1.68u $ logic only, minimum size
+XMrailGoodN rail_good rail_low vss   vss     sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ logic only, minimum size
+
+* header gate, low when en and rail_good
+XMgateN1    gate_low rail_good vss   vss     sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak stack, slow header turn-on limits inrush
+XMgateN2    gate_mid en      gate_low vss    sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak stack, slow header turn-on limits inrush
+XMgateN3    header_gate en   gate_mid vss    sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak stack, slow header turn-on limits inrush
 XMgateP     header_gate en   vdd     vdd     sg13_lv_pmos w=2u    l=0.13u ad=0.680p as=0.680p pd=4.68u ps=4.68u $ cuts headers off within 1 ns
+XMgateRail  header_gate rail_good vdd vdd    sg13_lv_pmos w=0.5u  l=0.13u ad=0.170p as=0.170p pd=1.68u ps=1.68u $ keeps headers off while the rail is low
 
 * stacked headers
 * Fingers are kept 40 um wide because narrow fingers of sg13_lv_pmos leak about
@@ -57,6 +72,13 @@ XMgateP     header_gate en   vdd     vdd     sg13_lv_pmos w=2u    l=0.13u ad=0.6
 XMheadTop   head    header_gate vdd  vdd     sg13_lv_pmos w=240u  l=0.13u ng=6 ad=45.6p as=57.6p pd=242.28u ps=322.88u $ 47 mV for both at 1 mA, ss -40 C 1.08 V
 XMheadBot   vdd_sw  header_gate head vdd     sg13_lv_pmos w=240u  l=0.13u ng=6 ad=45.6p as=57.6p pd=242.28u ps=322.88u $ second in stack cuts off-state leakage
 XMdrain     vdd_sw  header_gate vss  vss     sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, little crowbar while headers turn on
+
+* header gate hold
+* The weak stack alone let the header gate follow vdd_sw, which then drooped
+* about 45 mV at each clock edge. Once vdd_sw is good the gate is tied hard to
+* vss, through a series en switch so that power-down meets no fight.
+XMholdEn    hold_mid en      vss     vss     sg13_lv_nmos w=1u    l=0.13u ad=0.340p as=0.340p pd=2.68u ps=2.68u $ off at once when en falls
+XMholdGood  header_gate power_good hold_mid vss sg13_lv_nmos w=1u l=0.13u ad=0.340p as=0.340p pd=2.68u ps=2.68u $ strong, header gate stays at vss
 * A MOS gate capacitor here drove every transient into 'timestep too small'
 * with the kit's PSP models, so the decoupling is a MIM capacitor.
 XCdecouple  vdd_sw  vss                      cap_cmim     w=30u   l=30u                                 $ about 1.35 pF against clock-edge droop

@@ -119,6 +119,7 @@ def test_missing_record_fails(tmp_path, capsys):
 
 PERIOD = 100e-9
 ENABLE = 200e-9
+RELEASE = 960e-9
 
 
 def convert_record(tmp_path, drop=None, rail_tau=0.1e-6, tune_tau=0.15e-6):
@@ -139,12 +140,12 @@ def convert_record(tmp_path, drop=None, rail_tau=0.1e-6, tune_tau=0.15e-6):
     clock = np.where((time >= 250e-9) & (clock_phase < 0.5), VDD, 0.0)
     edges = 250e-9 + PERIOD * np.arange(int((time[-1] - 250e-9) / PERIOD) + 1)
 
-    names = ["time", "v(vdd)", "i(vdd)", "v(en)", "v(clk)", "v(sp)", "v(sn)", "v(xdut.rail)",
+    names = ["time", "v(vdd)", "i(vdd)", "v(en)", "v(clk)", "v(sp)", "v(sn)", "v(rst_n)", "v(xdut.rail)",
              "v(xdut.xcore.xv2ia.isense)", "v(xdut.xcore.itune_a)",
              "v(xdut.xcore.xv2ib.isense)", "v(xdut.xcore.itune_b)"]
     x = vid / 200.0
     columns = [time, np.full_like(time, VDD), np.full_like(time, -100e-6), np.where(time > ENABLE, VDD, 0.0),
-               clock, VCM + vid / 2000, VCM - vid / 2000, rail,
+               clock, VCM + vid / 2000, VCM - vid / 2000, np.where(time > RELEASE, VDD, 0.0), rail,
                0.5 + 1e4 * current * (1 + x / 3), np.full_like(time, 0.5),
                0.5 + 1e4 * current * (1 - x / 3), np.full_like(time, 0.5)]
     flag_columns = []
@@ -160,6 +161,7 @@ def convert_record(tmp_path, drop=None, rail_tau=0.1e-6, tune_tau=0.15e-6):
                     flag[(time >= edges[n] + 1e-9) & (time < edges[n] + PERIOD)] = VDD
             if drop == (ring, tap):
                 flag[(time > 1.6e-6) & (time < 2.3e-6)] = 0.0
+            flag[time < RELEASE] = 0.0
             flag_columns.append(flag)
     names += [f"v(x{ring}{k})" for ring in "ab" for k in range(15)]
     write_table(tmp_path / "convert.txt", names, columns + flag_columns)
@@ -178,6 +180,18 @@ def test_convert_figures(tmp_path, capsys):
 def test_convert_rail_slower_than_current(tmp_path, capsys):
     found = figures(capsys, "convert", convert_record(tmp_path, rail_tau=0.2e-6, tune_tau=0.05e-6))
     assert found["settle_us"] == pytest.approx(0.2 * np.log(100), rel=1e-2)
+
+
+def test_convert_without_reset_release_fails(tmp_path, capsys):
+    folder = convert_record(tmp_path)
+    lines = (folder / "convert.txt").read_text().splitlines()
+    column = lines[0].split().index("v(rst_n)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = "0.0"
+    (folder / "convert.txt").write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    assert post.main(["post", "convert", str(folder)]) == 1
+    assert "rst_n" in capsys.readouterr().err
 
 
 def test_convert_counts_a_lost_flag(tmp_path, capsys):

@@ -1,0 +1,215 @@
+# =============================================================================
+# tests/test_transient.py  Segmented transient: sources, raw files, restarts
+# =============================================================================
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure import transient
+
+
+# -----------------------------------------------------------------------------
+# Numbers and sources
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [
+    ("100n", 100e-9), ("2.5u", 2.5e-6), ("1e-9", 1e-9), ("3meg", 3e6), ("0", 0.0), ("10ns", 10e-9),
+])
+def test_numbers(text, value):
+    assert transient.number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["{t0}", "abc", ""])
+def test_numbers_that_are_not_plain_fail(text):
+    with pytest.raises(MeasureError, match="plain SPICE number"):
+        transient.number(text)
+
+
+def test_pulse_becomes_pwl():
+    points = transient.pulse_points(["0", "{vdd}", "100n", "1n", "2n", "47n", "100n"], 250e-9)
+    times = [time for time, _ in points]
+    assert times == pytest.approx([0, 100e-9, 101e-9, 148e-9, 150e-9, 200e-9, 201e-9, 248e-9, 250e-9])
+    assert [value for _, value in points][:3] == ["0", "0", "vdd"]
+
+
+def test_pulse_without_edges_fails():
+    with pytest.raises(MeasureError, match="edges"):
+        transient.pulse_points(["0", "1", "0", "0", "1n", "10n", "20n"], 1e-6)
+
+
+def test_shift_inside_an_edge_interpolates():
+    points = [(0.0, "0"), (10e-9, "0"), (12e-9, "vdd"), (20e-9, "vdd")]
+    assert transient.shifted(points, 11.5e-9) == [
+        (0.0, "{(0) + ((vdd) - (0)) * 0.75}"), (pytest.approx(0.5e-9), "{vdd}"), (pytest.approx(8.5e-9), "{vdd}")]
+
+
+def test_shift_past_the_last_point_holds_its_value():
+    assert transient.shifted([(0.0, "1"), (5e-9, "2")], 8e-9) == [(0.0, "{2}")]
+
+
+def test_shift_sources_rewrites_only_time_sources():
+    lines = ["vdd vdd 0 {vdd}", "ven en 0 pwl(0 0 100n 0 101n {vdd})", "r1 a b 1k"]
+    shifted = transient.shift_sources(lines, 100.5e-9, 1e-6)
+    assert shifted[0] == "vdd vdd 0 {vdd}" and shifted[2] == "r1 a b 1k"
+    assert shifted[1] == "ven en 0 pwl(0 {(0) + ((vdd) - (0)) * 0.5} 5e-10 {vdd})"
+
+
+def test_pulse_source_shifted_by_a_whole_period_is_unchanged_in_shape():
+    line = ["vclk clk 0 pulse(0 1 100n 1n 1n 49n 100n)"]
+    once = transient.shift_sources(line, 300e-9, 1e-6)[0]
+    values = once[once.index("(") + 1:-1].split()
+    times = [float(word) for word in values[0::2]]
+    assert times[:5] == pytest.approx([0, 0, 1e-9, 50e-9, 51e-9])
+
+
+def test_unshiftable_source_fails():
+    with pytest.raises(MeasureError, match="cannot shift"):
+        transient.shift_sources(["vin in 0 sin(0 1 1meg)"], 1e-9, 1e-6)
+
+
+def test_falling_pwl_times_fail():
+    with pytest.raises(MeasureError, match="must not fall"):
+        transient.shift_sources(["vin in 0 pwl(0 0 10n 1 5n 0)"], 1e-9, 1e-6)
+
+
+# -----------------------------------------------------------------------------
+# Raw files and restart points
+# -----------------------------------------------------------------------------
+
+def write_raw(path, names, data, points=None):
+    header = [
+        "Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+        f"No. Variables: {len(names)}", f"No. Points: {points if points is not None else len(data)}", "Variables:",
+    ] + [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)] + ["Binary:"]
+    path.write_bytes(("\n".join(header) + "\n").encode() + np.asarray(data, dtype="<f8").tobytes())
+    return path
+
+
+def test_raw_round_trip_and_restart_point(tmp_path):
+    names = ["time", "v(a)", "v(x1.b)", "v(n.x1.m1.nsg13_lv_nmos#si)", "i(vdd)"]
+    data = [[0.0, 0.1, 0.2, 0.3, -1e-6], [1e-9, 0.4, 0.5, 0.6, -2e-6]]
+    raw = transient.read_raw(write_raw(tmp_path / "a.raw", names, data))
+    assert raw.column("V(A)") == pytest.approx([0.1, 0.4])
+    assert transient.initial_conditions(raw) == [".ic v(a)=0.4", ".ic v(x1.b)=0.5"]
+
+
+def test_restart_point_with_nan_fails(tmp_path):
+    raw = transient.read_raw(write_raw(tmp_path / "a.raw", ["time", "v(a)"], [[0.0, 0.1], [1e-9, np.nan]]))
+    with pytest.raises(MeasureError, match="not finite"):
+        transient.initial_conditions(raw)
+
+
+def test_short_raw_fails(tmp_path):
+    path = write_raw(tmp_path / "a.raw", ["time", "v(a)"], [[0.0, 0.1], [1e-9, 0.2]], points=3)
+    with pytest.raises(MeasureError, match="ends early"):
+        transient.read_raw(path)
+
+
+def test_text_instead_of_raw_fails(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_text("time v(a)\n0 1\n")
+    with pytest.raises(MeasureError, match="not a binary raw"):
+        transient.read_raw(path)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no raw file"):
+        transient.read_raw(tmp_path / "none.raw")
+
+
+# -----------------------------------------------------------------------------
+# Deck plan
+# -----------------------------------------------------------------------------
+
+DECK = """title line
+.include spice/top.spice
+vdd vdd 0 {vdd}
+ven en 0 pwl(0 0 50n 0 51n {vdd})
+.options method=gear
+.control
+save v(a)
+tran 0.5n 3610n 0 1n
+wrdata out.txt v(a)
++ i(vdd)
+.endc
+.end
+"""
+
+
+def test_plan_reads_tran_and_vectors():
+    plan = transient.plan(DECK)
+    assert plan.stop == pytest.approx(3.61e-6) and plan.maximum == pytest.approx(1e-9)
+    assert plan.vectors == ["v(a)", "i(vdd)"]
+    assert plan.circuit[0] == ".include spice/top.spice" and ".options method=gear" in plan.circuit
+
+
+def test_plan_without_tran_fails():
+    with pytest.raises(MeasureError, match="tran"):
+        transient.plan(DECK.replace("tran 0.5n 3610n 0 1n", "op"))
+
+
+def test_segment_deck_holds_the_restart_point():
+    plan = transient.plan(DECK)
+    text = transient.deck_text(plan, "h.spice", "c.spice", 100e-9, 104e-9, 10e-12, [".ic v(a)=0.4"], "")
+    assert "tran 5e-10 4e-09 0 1e-11" in text
+    assert ".ic v(a)=0.4" in text and "save all" in text
+    assert "ven en 0 pwl(0 {vdd})" in text
+
+
+# -----------------------------------------------------------------------------
+# Restarts
+# -----------------------------------------------------------------------------
+
+def fake_segments(monkeypatch, outcomes):
+    """Replace ngspice by segments that reach the given times; records each deck."""
+    decks = []
+
+    def run_segment(folder, index, text):
+        decks.append(text)
+        start = float(text.split("segment from ")[1].split(" ns")[0]) * 1e-9
+        reached, stopped = outcomes[index]
+        times = np.linspace(0.0, reached - start, 5)
+        names = ["time", "v(a)", "i(vdd)"]
+        data = np.column_stack([times, 0.5 + 0 * times, -1e-6 + 0 * times])
+        return transient.Raw(names, data), stopped
+
+    monkeypatch.setattr(transient, "run_segment", run_segment)
+    return decks
+
+
+def write_deck(tmp_path):
+    path = tmp_path / "deck.sp"
+    path.write_text(DECK.replace("3610n", "100n"))
+    return path
+
+
+def test_stop_restarts_at_the_finer_step_then_continues(tmp_path, monkeypatch):
+    decks = fake_segments(monkeypatch, [(40e-9, True), (42e-9, False), (100e-9, False)])
+    restarts = transient.run(write_deck(tmp_path), tmp_path / "out.txt", tmp_path, "h", "c")
+    assert restarts == [pytest.approx(40e-9)]
+    assert "0 1e-11" in decks[1] and "tran 5e-10 2e-09" in decks[1]
+    assert "0 1e-09" in decks[2] and ".ic v(a)=0.5" in decks[2]
+    table = np.loadtxt(tmp_path / "out.txt", skiprows=1)
+    assert table[-1, 0] == pytest.approx(100e-9)
+    assert np.all(np.diff(table[:, 0]) > 0)
+
+
+def test_second_stop_at_the_finer_step_fails(tmp_path, monkeypatch):
+    fake_segments(monkeypatch, [(40e-9, True), (40.5e-9, True)])
+    with pytest.raises(MeasureError, match="finer step stopped again"):
+        transient.run(write_deck(tmp_path), tmp_path / "out.txt", tmp_path, "h", "c")
+
+
+def test_early_end_without_a_stop_message_fails(tmp_path, monkeypatch):
+    fake_segments(monkeypatch, [(40e-9, False)])
+    with pytest.raises(MeasureError, match="without a stop message"):
+        transient.run(write_deck(tmp_path), tmp_path / "out.txt", tmp_path, "h", "c")
+
+
+def test_restarts_are_limited_by_count(tmp_path, monkeypatch):
+    outcomes = []
+    for k in range(transient.MOST_RESTARTS + 1):
+        outcomes += [((10 + 5 * k) * 1e-9, True), ((12 + 5 * k) * 1e-9, False)]
+    fake_segments(monkeypatch, outcomes)
+    with pytest.raises(MeasureError, match="after 12 restarts"):
+        transient.run(write_deck(tmp_path), tmp_path / "out.txt", tmp_path, "h", "c")

@@ -63,14 +63,20 @@ The sign-off at all corners, the main job:
 
     make signoff
 
-The tests, as CI runs them (installs the packages, builds, runs pytest and the sign-off, and
-prints the pending list and the CPU time of each bench):
+The tests, as CI runs them (installs the packages, builds, runs pytest, the sign-off and beside it
+the whole-converter transient at typ, then prints the pending list and the CPU time of each bench):
 
     make check
 
+The whole-converter transient at every corner of its rows, outside CI (about an hour of one core a
+corner):
+
+    make convert
+
 One bench at one corner while designing:
 
-    signoff sim signoff/vco_adc.toml convert --corner typ
+    signoff sim signoff/vco_adc.toml tuning --corner typ
+    signoff sim records/vco_adc.toml convert --corner typ
 
 ## 3 Repository
 
@@ -80,5 +86,6 @@ One bench at one corner while designing:
 | benches/ | ngspice decks of the sign-off benches |
 | measure/ | counting, fitting and figures of the benches (Python), tested in tests/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| records/ | the configuration of the whole-converter transient, run outside the sign-off |
 | doc/ | design review and design failures |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
