@@ -194,18 +194,18 @@ def convert(folder):
     released, directions = crossings(time, table["v(rst_n)"], vdd / 2, vdd / 10)
     if released.size != 1 or directions[0] != 1:
         raise MeasureError(f"expected one rising edge of rst_n, found {released.size} edges")
-    counted = edges[edges > released[0]]
-    if counted.size == 0:
+    edges = edges[edges > released[0]]
+    if edges.size == 0:
         raise MeasureError("no clock edge after the reset release")
     flags = {ring: sample(time, [table[f"v(x{ring}{k})"] for k in range(STAGES)], edges, vdd, FLAG_DELAY)
              for ring in "ab"}
     taps = {ring: [crossings(time, table[name], THRESHOLD, HYSTERESIS)[0] for name in tap_names(ring)]
             for ring in "ab"}
     for ring in "ab":
-        ring_events(table, ring, counted[0])
+        ring_events(table, ring, edges[0])
     lost, means = 0, []
     for begin, stop, vid in steps[:2]:
-        inside = np.nonzero((edges >= max(begin + SETTLE, counted[0])) & (edges <= stop))[0]
+        inside = np.nonzero((edges >= begin + SETTLE) & (edges <= stop))[0]
         if inside.size < 2:
             raise MeasureError(f"no samples at {vid:+.0f} mV")
         first, last = int(inside[0]) + 1, int(inside[-1])
