@@ -216,6 +216,20 @@ simulations in ngspice at the corner named.
        the last accepted point with every node held by .ic, 10 ps steps for
        2 ns, then its own step. A restart took the run through every event
        at which it had stopped.
+   * - The whole-converter transient costs about an hour of one core a
+       corner, so its three corners do not fit the sign-off's CPU budget
+       beside the other benches.
+     - About 3000 PSP devices (60 kit registers, 30 XOR gates, two rings and
+       the analog path) at 0.17 ns mean step and 4.7 Newton iterations a
+       step, about 37 ms an iteration: 16.5 CPU-minutes per simulated
+       microsecond of running converter at typ (100 ns test), more at
+       fast_hot. Neither reltol 1e-3 (more iterations a step and a stop
+       within 58 ns) nor trapezoidal integration (a stop after 1 ns) was
+       cheaper.
+     - Open. The record is cut to the wake-up, eight samples at each full
+       scale and three clock periods at mid-scale (3.11 us). The bench runs
+       outside the sign-off, at typ beside it in CI and at every corner with
+       make convert, and its rows stay on the pending list.
    * - Tuning and supply benches gave no figure at slow_cold.
      - Their windows held fewer than the 31 transitions of one whole period
        of the slowest ring, which runs near 0.5 MHz at -FS there.

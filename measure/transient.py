@@ -10,8 +10,8 @@ whole state of the circuit. A new run that holds every node at those voltages
 with .ic (without uic, so that the operating point solves the models' internal
 nodes) and whose sources are shifted in time continues the old one. After a
 stop the run is restarted with a finer maximum step for a few nanoseconds,
-then once more at its own step. A restart that stops again without passing the
-point of the first stop fails the run.
+then once more at its own step. A restart that stops again within its finer
+steps fails the run, and so does a count of restarts above MOST_RESTARTS.
 
 Run as `python3 -m measure.transient DECK TABLE`, with $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST naming the models and the cells, in $SIGNOFF_DIR.
