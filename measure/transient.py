@@ -30,7 +30,7 @@ from . import MeasureError
 
 FINE_STEP = 10e-12
 FINE_SPAN = 2e-9
-MOST_RESTARTS = 12
+MOST_RESTARTS = 30
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.I)

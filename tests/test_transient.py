@@ -209,7 +209,7 @@ def test_early_end_without_a_stop_message_fails(tmp_path, monkeypatch):
 def test_restarts_are_limited_by_count(tmp_path, monkeypatch):
     outcomes = []
     for k in range(transient.MOST_RESTARTS + 1):
-        outcomes += [((10 + 5 * k) * 1e-9, True), ((12 + 5 * k) * 1e-9, False)]
+        outcomes += [((10 + 2.5 * k) * 1e-9, True), ((12 + 2.5 * k) * 1e-9, False)]
     fake_segments(monkeypatch, outcomes)
-    with pytest.raises(MeasureError, match="after 12 restarts"):
+    with pytest.raises(MeasureError, match=f"after {transient.MOST_RESTARTS} restarts"):
         transient.run(write_deck(tmp_path), tmp_path / "out.txt", tmp_path, "h", "c")
