@@ -16,8 +16,8 @@ vclk clk  0 pulse(0 {vdd} 100n 1n 1n 49n 100n)
 * input through the divider's 50 kOhm
 * +FS through the wake-up and eight samples, eight samples at -FS, then
 * three clock periods at mid-scale for the supply power
-vp   sp   0 pwl(0 {vcm+0.1} 1650n {vcm+0.1} 1651n {vcm-0.1} 2620n {vcm-0.1} 2621n {vcm})
-vn   sn   0 pwl(0 {vcm-0.1} 1650n {vcm-0.1} 1651n {vcm+0.1} 2620n {vcm+0.1} 2621n {vcm})
+vp   sp   0 pwl(0 {vcm+0.1} 1630n {vcm+0.1} 1631n {vcm-0.1} 2610n {vcm-0.1} 2611n {vcm})
+vn   sn   0 pwl(0 {vcm-0.1} 1630n {vcm-0.1} 1631n {vcm+0.1} 2610n {vcm+0.1} 2611n {vcm})
 xrp  sp   vinp 0 rppd w=1u l=190u
 xrn  sn   vinn 0 rppd w=1u l=190u
 
@@ -78,7 +78,7 @@ save v(vdd) i(vdd) v(en) v(clk) v(sp) v(sn) v(rst_n) v(xdut.rail) v(xdut.xcore.x
 * A 1 ns maximum step let one Newton step span a whole level-restore flip,
 * which stopped the run every 20 to 50 ns at typ. At 0.25 ns it took the
 * same number of iterations and did not stop in a 100 ns test.
-tran 0.5n 3110n 0 0.25n
+tran 0.5n 3160n 0 0.25n
 wrdata convert.txt v(vdd) i(vdd) v(en) v(clk) v(sp) v(sn) v(rst_n) v(xdut.rail)
 + v(xdut.xcore.xv2ia.isense) v(xdut.xcore.itune_a) v(xdut.xcore.xv2ib.isense)
 + v(xdut.xcore.itune_b) v(xdut.tapa0) v(xdut.tapa1) v(xdut.tapa2) v(xdut.tapa3)

@@ -1,11 +1,15 @@
 # =============================================================================
 # tests/test_post.py  Bench figures from synthetic records
 # =============================================================================
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from measure import post
+from measure import post, transient
 from ringwave import RAIL, events_of, tap_waves, write_table
+
+ROOT = Path(__file__).resolve().parent.parent
 
 VDD = 1.2
 VCM = 0.8
@@ -122,10 +126,13 @@ ENABLE = 200e-9
 RELEASE = 960e-9
 
 
-def convert_record(tmp_path, drop=None, rail_tau=0.1e-6, tune_tau=0.15e-6):
+SCHEDULE = [(0.0, 200.0), (2.5e-6, -200.0), (3.9e-6, 0.0)]
+
+
+def convert_record(tmp_path, drop=None, rail_tau=0.1e-6, tune_tau=0.15e-6, enable=ENABLE, clock_start=250e-9,
+                   schedule=SCHEDULE, stop=5.2e-6, release=RELEASE):
     step = 1e-9
-    time = np.arange(0, 5.2e-6, step)
-    schedule = [(0.0, 200.0), (2.5e-6, -200.0), (3.9e-6, 0.0)]
+    time = np.arange(0, stop, step)
     starts = np.array([start for start, _ in schedule])
     values = np.array([vid for _, vid in schedule])
 
@@ -133,24 +140,24 @@ def convert_record(tmp_path, drop=None, rail_tau=0.1e-6, tune_tau=0.15e-6):
         return values[np.searchsorted(starts, t, side="right") - 1]
 
     vid = vid_at(time)
-    awake = np.clip(time - ENABLE, 0, None)
+    awake = np.clip(time - enable, 0, None)
     rail = 0.85 * (1 - np.exp(-awake / rail_tau))
     current = 3e-6 * (1 - np.exp(-awake / tune_tau))
-    clock_phase = ((time - 250e-9) % PERIOD) / PERIOD
-    clock = np.where((time >= 250e-9) & (clock_phase < 0.5), VDD, 0.0)
-    edges = 250e-9 + PERIOD * np.arange(int((time[-1] - 250e-9) / PERIOD) + 1)
+    clock_phase = ((time - clock_start) % PERIOD) / PERIOD
+    clock = np.where((time >= clock_start) & (clock_phase < 0.5), VDD, 0.0)
+    edges = clock_start + PERIOD * np.arange(int((time[-1] - clock_start) / PERIOD) + 1)
 
     names = ["time", "v(vdd)", "i(vdd)", "v(en)", "v(clk)", "v(sp)", "v(sn)", "v(rst_n)", "v(xdut.rail)",
              "v(xdut.xcore.xv2ia.isense)", "v(xdut.xcore.itune_a)",
              "v(xdut.xcore.xv2ib.isense)", "v(xdut.xcore.itune_b)"]
     x = vid / 200.0
-    columns = [time, np.full_like(time, VDD), np.full_like(time, -100e-6), np.where(time > ENABLE, VDD, 0.0),
-               clock, VCM + vid / 2000, VCM - vid / 2000, np.where(time > RELEASE, VDD, 0.0), rail,
+    columns = [time, np.full_like(time, VDD), np.full_like(time, -100e-6), np.where(time > enable, VDD, 0.0),
+               clock, VCM + vid / 2000, VCM - vid / 2000, np.where(time > release, VDD, 0.0), rail,
                0.5 + 1e4 * current * (1 + x / 3), np.full_like(time, 0.5),
                0.5 + 1e4 * current * (1 - x / 3), np.full_like(time, 0.5)]
     flag_columns = []
     for ring, law in (("a", ring_a), ("b", ring_b)):
-        events, taps = events_of(lambda t: law(vid_at(t)), 1.0e-6, time[-1])
+        events, taps = events_of(lambda t: law(vid_at(t)), enable + 0.3e-6, time[-1])
         columns += tap_waves(time, events, taps, ramp=10e-9, level=RAIL)
         names += [f"v(xdut.tap{ring}{k})" for k in range(15)]
         for tap in range(15):
@@ -161,7 +168,7 @@ def convert_record(tmp_path, drop=None, rail_tau=0.1e-6, tune_tau=0.15e-6):
                     flag[(time >= edges[n] + 1e-9) & (time < edges[n] + PERIOD)] = VDD
             if drop == (ring, tap):
                 flag[(time > 1.6e-6) & (time < 2.3e-6)] = 0.0
-            flag[time < RELEASE] = 0.0
+            flag[time < release] = 0.0
             flag_columns.append(flag)
     names += [f"v(x{ring}{k})" for ring in "ab" for k in range(15)]
     write_table(tmp_path / "convert.txt", names, columns + flag_columns)
@@ -175,6 +182,22 @@ def test_convert_figures(tmp_path, capsys):
     expected = 30 * ((ring_a(200) - ring_b(200)) - (ring_a(-200) - ring_b(-200))) / 10e6
     assert found["span_lsb"] == pytest.approx(expected, abs=0.15)
     assert found["supply_uw"] == pytest.approx(VDD * 100 + 50, rel=1e-3)
+
+
+@pytest.mark.parametrize("release", [0.45e-6, 0.74e-6])
+def test_convert_deck_timeline_gives_its_samples(tmp_path, capsys, release):
+    """The deck's own input steps, clock and length, with an early and a late reset release."""
+    plan = transient.plan((ROOT / "benches" / "convert.sp").read_text())
+    sources = {line.split()[0].lower(): line for line in plan.circuit if line.lower().startswith("v")}
+    steps = transient.pwl_points(sources["vp"][sources["vp"].index("(") + 1:-1].split())
+    schedule = [(0.0, 200.0), (steps[2][0], -200.0), (steps[4][0], 0.0)]
+    enable = transient.pwl_points(sources["ven"][sources["ven"].index("(") + 1:-1].split())[1][0]
+    clock = sources["vclk"][sources["vclk"].index("(") + 1:-1].split()
+    assert transient.number(clock[6]) == pytest.approx(PERIOD)
+    folder = convert_record(tmp_path, enable=enable, clock_start=transient.number(clock[2]) + 0.5e-9,
+                            schedule=schedule, stop=plan.stop, release=enable + release)
+    found = figures(capsys, "convert", folder)
+    assert found["missed"] == 0 and found["span_lsb"] > 4
 
 
 def test_convert_rail_slower_than_current(tmp_path, capsys):

@@ -21,36 +21,62 @@ cap_cmim capacitors. The registers and XOR gates are the kit's sg13g2_stdcell tr
 
 ## 1 Results
 
-All figures below come from one run, `make check` on a clean clone of commit 52d5c08
-(signoff run of signoff/vco_adc.toml), and all are simulated on the schematic with estimated wire
-loads. Nothing is simulated on an extracted layout or on the model yet. The following table gives
-the worst figure of each row over the corners and common modes it is judged at.
+Every figure below is simulated on the schematic. The DC benches carry an estimated gate and wire
+load of 3 fF on each tap input stage; no other wire load is estimated yet, and nothing is simulated
+on an extracted layout or on the model. The sign-off rows come from `make check` on a clean clone of
+commit ae7da69 (`signoff run signoff/vco_adc.toml`). The four rows of the whole-converter transient
+come from the convert bench in records/vco_adc.toml, whose runs are named in section 1.1. The
+following table gives the worst figure of each row over the corners and common modes it is judged at.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| wakeup | at most 1 us | no figure | convert bench | pending |
-| inl | at most 0.5% of span | 0.589% | slow_cold, vcm 0.77 V | pending |
-| ring_fmin | at least 0.5 MHz | 0.503 MHz | slow_cold, vcm 0.77 V | met |
-| ring_fmax | at most 4 MHz | 3.04 MHz | fast_hot, vcm 0.83 V | met |
-| supply_shift | at most 1% of span | 2.14% | fast_hot | pending |
-| offset | \|mean\| + 3 sigma at most 3% of span | 7.58% (mean -0.88%, sigma 2.24%, 30 samples) | typ | pending |
-| offset_nominal | within 3% of span | -0.246% | fast_hot, vcm 0.83 V | met |
-| power | at most 200 uW | no figure | convert bench | pending |
-| powerdown | at most 2 uA | 0.303 uA | fast_hot | met |
-| function | 0 transitions missed | no figure | convert bench | pending |
-| function_typ | at least 4 LSB | no figure | convert bench | pending |
-| stability | at least 45 deg | 67.2 deg at typ, 76.7 deg at fast_hot, no figure at slow_cold | stability bench | pending |
+| wakeup | at most 1 us | WAKEUP_FIG | convert bench | pending (CPU budget) |
+| inl | at most 0.5% of span | 1.18% | fast_hot_low, vcm 0.77 V | pending |
+| ring_fmin | at least 0.5 MHz | 0.507 MHz | slow_cold, vcm 0.77 V | met |
+| ring_fmax | at most 4 MHz | 3.06 MHz | fast_hot, vcm 0.83 V | met |
+| supply_shift | at most 1% of span | 2.16% | fast_hot | pending |
+| offset | \|mean\| + 3 sigma at most 3% of span | 7.97% (mean -0.63%, sigma 2.45%, 30 samples) | typ | pending |
+| offset_nominal | within 3% of span | -0.195% | slow_cold, vcm 0.77 V | met |
+| power | at most 200 uW | POWER_FIG | convert bench, typ | pending (CPU budget) |
+| powerdown | at most 2 uA | 0.320 uA | fast_hot | met |
+| function | 0 transitions missed | FUNCTION_FIG | convert bench | pending (CPU budget) |
+| function_typ | at least 4 LSB | SPAN_FIG | convert bench, typ | pending (CPU budget) |
+| stability | at least 45 deg | 63.0 deg at typ, 72.7 deg at fast_hot, 53.9 deg at slow_cold for one of two loads and no figure for the other | stability bench | pending |
 | startup | 0.99 to 1.01 | 0.999995 to 1.000008 | every corner | met |
 | sndr, model_agreement | | not built | | pending |
 | logic and flow rows | | not built | | pending |
 
-The convert bench, the only whole-circuit transient, stops with ngspice's 'timestep too small' at
-0.21 us after en at fast_hot and 0.38 us at typ, and did not finish within 30 minutes at slow_cold.
-The bench is now cut at 10 minutes a run until this is mended.
-Its cause is not found yet and is described in doc/failures.rst. The stability bench also reports
-the rail's wake-up from en to within 1%: 0.40 us at typ and 0.31 us at fast_hot in the same run,
-and 0.42 us at slow_cold in a separate `signoff sim` of that bench, whose AC part has no result there.
-The planted dead start-up fault is caught by the startup row.
+INL per corner, worst of the two common modes: 0.562% at typ, 0.581% at slow_cold, 0.136% at
+fast_hot and 1.18% at fast_hot_low. The planted dead start-up fault is caught by the startup row.
+
+### 1.1 Whole-converter transient
+
+The convert bench wakes the converter from power-down at +FS, counts eight clock samples there and
+eight at -FS, and measures the supply power over three clock periods at mid-scale (3.11 us). ngspice
+takes about 16.5 CPU-minutes per simulated microsecond of the running converter at typ, so one corner
+costs about an hour of one core, and the three corners of its rows do not fit the sign-off's CPU
+budget beside the other benches. The bench therefore runs from records/vco_adc.toml: at typ beside the
+sign-off in every `make check`, and at every corner with `make convert`. Its rows stay on the pending
+list with that reason. The kit's models still stop the transient now and then, so the bench restarts
+from the last accepted point (measure/transient.py), and each run prints its restarts.
+
+CONVERT_TABLE
+
+### 1.2 Records outside CI
+
+The following runs were made once while designing, by `signoff sim` of one bench at one corner or by
+ngspice on the deck that it wrote. The tuning records at typ are of the circuit before the ring's
+odd-tap presets; the others are of the circuit of commit ae7da69.
+
+| Record | Run | Result |
+|---|---|---|
+| Half step, tuning bench | typ, vcm 0.77 V, maximum step 1 ns and 0.5 ns | INL 0.5635 and 0.5634% of span, fmin 1.2214 and 1.2217 MHz, fmax 2.4091 and 2.4116 MHz, offset_nominal -0.097 and -0.083% |
+| Half step, supply bench | typ, maximum step 1 ns and 0.5 ns | shift 0.369 and 0.366% of span |
+| Tolerance, tuning bench | reltol 1e-4 and 1e-3 at typ, vcm 0.77 V | INL 0.5635 and 0.5640%, fmin 1.2214 and 1.2212 MHz, fmax 2.4091 and 2.4079 MHz, offset_nominal -0.097 and -0.094% |
+| Tolerance, tuning bench | reltol 1e-4 and 1e-3 at slow_cold, vcm 0.77 and 0.83 V | INL 0.576 and 0.581%, 0.542 and 0.546%; fmin and fmax within 0.0003 MHz; offset_nominal -0.205 and -0.195%, -0.148 and -0.124% |
+
+Every figure moved by less than a tenth of its limit, so the tuning bench runs at reltol 1e-3 and
+every bench keeps its 1 ns maximum step, except the convert bench at 0.25 ns (doc/failures.rst).
 
 ## 2 Use
 
