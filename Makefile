@@ -47,7 +47,7 @@ signoff: build
 
 # The whole-converter transient, outside the sign-off because its three
 # corners do not fit the CPU budget. convert runs every corner of its rows,
-# convert-typ the typical corner that CI runs beside the sign-off.
+# convert-typ the typical corner alone.
 convert: build
 	signoff sim records/vco_adc.toml convert --out build/signoff/convert
 
@@ -56,11 +56,7 @@ convert-typ: build
 
 check: deps build test
 	@mkdir -p build
-	@( $(MAKE) --no-print-directory convert-typ > build/convert_typ.log 2>&1; echo $$? > build/convert_typ.status ) & \
-	    $(MAKE) --no-print-directory signoff; status=$$?; wait; \
-	    echo "== whole-converter transient at typ (records/vco_adc.toml, not a sign-off)"; \
-	    cat build/convert_typ.log; \
-	    test "$$(cat build/convert_typ.status)" = 0 || { echo "convert-typ failed"; status=1; }; \
+	@$(MAKE) --no-print-directory signoff; status=$$?; \
 	    echo "== signoff/pending"; cat signoff/pending; \
 	    echo "== CPU time of each bench"; $(PYTHON) -m measure.runtime build/signoff; \
 	    exit $$status

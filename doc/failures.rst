@@ -227,9 +227,23 @@ simulations in ngspice at the corner named.
        within 58 ns) nor trapezoidal integration (a stop after 1 ns) was
        cheaper.
      - Open. The record is cut to the wake-up, eight samples at each full
-       scale and three clock periods at mid-scale (3.11 us). The bench runs
-       outside the sign-off, at typ beside it in CI and at every corner with
-       make convert, and its rows stay on the pending list.
+       scale and three clock periods at mid-scale (3.16 us). The bench runs
+       outside the sign-off and CI, with make convert, and its rows stay on
+       the pending list.
+   * - The first full convert run at typ gave no figure: seven samples at
+       -FS where eight are needed.
+     - The -FS step at 1650 ns ended its 150 ns settling time 0.5 ns after
+       a clock edge, so that edge did not count.
+     - The step moved to 1630 ns, and a test now builds a record with the
+       deck's own steps, clock and length and an early and a late reset
+       release.
+   * - The convert run of the CI check reached the end of its record and
+       then failed as a segment that ended early without a stop message.
+     - The segment runner wrote each segment's length to six digits, so the
+       last segment of a restarted run ended up to a few picoseconds short
+       of the record's end.
+     - The length is written to twelve digits and a segment counts as whole
+       within 1 ps of its end, with tests of both.
    * - Tuning and supply benches gave no figure at slow_cold.
      - Their windows held fewer than the 31 transitions of one whole period
        of the slowest ring, which runs near 0.5 MHz at -FS there.

@@ -31,6 +31,7 @@ from . import MeasureError
 FINE_STEP = 10e-12
 FINE_SPAN = 2e-9
 MOST_RESTARTS = 30
+END_TOLERANCE = 1e-12
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.I)
@@ -254,7 +255,7 @@ def deck_text(plan_, header, netlist, start, stop, maximum, conditions, options)
         ".control",
         "set filetype=binary",
         "save all",
-        f"tran {plan_.step:.6g} {stop - start:.6g} 0 {maximum:.6g}",
+        f"tran {plan_.step:.6g} {stop - start:.12g} 0 {maximum:.6g}",
         "write segment.raw",
         "rusage totiter traniter tranpoints accept rejected time",
         ".endc",
@@ -300,8 +301,8 @@ def run(deck, table, folder, header, netlist, options=""):
         reached = float(times[-1])
         keep = slice(None) if not pieces else slice(1, None)
         pieces.append(np.column_stack([times[keep]] + [column(raw, vector)[keep] for vector in plan_.vectors]))
-        if reached >= stop * (1 - 1e-9) and not stopped:
-            if stop >= plan_.stop * (1 - 1e-9):
+        if reached >= stop - END_TOLERANCE and not stopped:
+            if stop >= plan_.stop - END_TOLERANCE:
                 break
             start, conditions, fine_until = reached, initial_conditions(raw), 0.0
             continue

@@ -156,6 +156,12 @@ def test_segment_deck_holds_the_restart_point():
     assert "ven en 0 pwl(0 {vdd})" in text
 
 
+def test_segment_deck_writes_its_length_in_full():
+    plan = transient.plan(DECK)
+    text = transient.deck_text(plan, "h.spice", "c.spice", 2302.4166e-9, 3160e-9, 1e-9, [], "")
+    assert "tran 5e-10 8.575834e-07 0 1e-09" in text
+
+
 # -----------------------------------------------------------------------------
 # Restarts
 # -----------------------------------------------------------------------------
@@ -198,6 +204,12 @@ def test_second_stop_at_the_finer_step_fails(tmp_path, monkeypatch):
     fake_segments(monkeypatch, [(40e-9, True), (40.5e-9, True)])
     with pytest.raises(MeasureError, match="finer step stopped again"):
         transient.run(write_deck(tmp_path), tmp_path / "out.txt", tmp_path, "h", "c")
+
+
+def test_segment_that_ends_at_its_written_stop_is_whole(tmp_path, monkeypatch):
+    fake_segments(monkeypatch, [(40.0043e-9, True), (42.0043e-9, False), (100e-9 - 1e-16, False)])
+    restarts = transient.run(write_deck(tmp_path), tmp_path / "out.txt", tmp_path, "h", "c")
+    assert restarts == [pytest.approx(40.0043e-9)]
 
 
 def test_early_end_without_a_stop_message_fails(tmp_path, monkeypatch):

@@ -23,24 +23,25 @@ cap_cmim capacitors. The registers and XOR gates are the kit's sg13g2_stdcell tr
 
 Every figure below is simulated on the schematic. The DC benches carry an estimated gate and wire
 load of 3 fF on each tap input stage; no other wire load is estimated yet, and nothing is simulated
-on an extracted layout or on the model. The sign-off rows come from `make check` on a clean clone of
-commit ae7da69 (`signoff run signoff/vco_adc.toml`). The four rows of the whole-converter transient
-come from the convert bench in records/vco_adc.toml, whose runs are named in section 1.1. The
-following table gives the worst figure of each row over the corners and common modes it is judged at.
+on an extracted layout or on the model. The sign-off rows come from `make check` on clean clones of
+commits ae7da69 and 8b67a54 (`signoff run signoff/vco_adc.toml`), which gave the same figures. The
+four rows of the whole-converter transient have no figure from the present convert bench yet
+(section 1.1). The following table gives the worst figure of each row over the corners and common
+modes it is judged at.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| wakeup | at most 1 us | WAKEUP_FIG | convert bench | pending (CPU budget) |
+| wakeup | at most 1 us | 0.322 us at typ in a run of an earlier deck (section 1.1) | convert bench | pending (CPU budget) |
 | inl | at most 0.5% of span | 1.18% | fast_hot_low, vcm 0.77 V | pending |
 | ring_fmin | at least 0.5 MHz | 0.507 MHz | slow_cold, vcm 0.77 V | met |
 | ring_fmax | at most 4 MHz | 3.06 MHz | fast_hot, vcm 0.83 V | met |
 | supply_shift | at most 1% of span | 2.16% | fast_hot | pending |
 | offset | \|mean\| + 3 sigma at most 3% of span | 7.97% (mean -0.63%, sigma 2.45%, 30 samples) | typ | pending |
 | offset_nominal | within 3% of span | -0.195% | slow_cold, vcm 0.77 V | met |
-| power | at most 200 uW | POWER_FIG | convert bench, typ | pending (CPU budget) |
+| power | at most 200 uW | no figure | convert bench, typ | pending (CPU budget) |
 | powerdown | at most 2 uA | 0.320 uA | fast_hot | met |
-| function | 0 transitions missed | FUNCTION_FIG | convert bench | pending (CPU budget) |
-| function_typ | at least 4 LSB | SPAN_FIG | convert bench, typ | pending (CPU budget) |
+| function | 0 transitions missed | no figure | convert bench | pending (CPU budget) |
+| function_typ | at least 4 LSB | no figure | convert bench, typ | pending (CPU budget) |
 | stability | at least 45 deg | 63.0 deg at typ, 72.7 deg at fast_hot, 53.9 deg at slow_cold for one of two loads and no figure for the other | stability bench | pending |
 | startup | 0.99 to 1.01 | 0.999995 to 1.000008 | every corner | met |
 | sndr, model_agreement | | not built | | pending |
@@ -52,15 +53,23 @@ fast_hot and 1.18% at fast_hot_low. The planted dead start-up fault is caught by
 ### 1.1 Whole-converter transient
 
 The convert bench wakes the converter from power-down at +FS, counts eight clock samples there and
-eight at -FS, and measures the supply power over three clock periods at mid-scale (3.11 us). ngspice
+eight at -FS, and measures the supply power over three clock periods at mid-scale (3.16 us). ngspice
 takes about 16.5 CPU-minutes per simulated microsecond of the running converter at typ, so one corner
 costs about an hour of one core, and the three corners of its rows do not fit the sign-off's CPU
-budget beside the other benches. The bench therefore runs from records/vco_adc.toml: at typ beside the
-sign-off in every `make check`, and at every corner with `make convert`. Its rows stay on the pending
+budget beside the other benches. The bench therefore runs from records/vco_adc.toml, with
+`make convert` at every corner or `make convert-typ`, outside CI, and its rows stay on the pending
 list with that reason. The kit's models still stop the transient now and then, so the bench restarts
 from the last accepted point (measure/transient.py), and each run prints its restarts.
 
-CONVERT_TABLE
+The runs of the bench so far are listed in the following table. None of them has given all four
+figures of the present deck.
+
+| Run | Circuit and deck | Result |
+|---|---|---|
+| typ, bench command outside CI | ring load 4.55 um (before its 2% trim), -FS step at 1650 ns | ran to 3.11 us with 8 restarts in 78 CPU-minutes on a loaded machine; settle_us 0.322 (rail 0.322 us, tuning current 0.191 us), 10 samples at +FS; then no figure, because the -FS step left seven samples |
+| fast_hot, bench command outside CI | as above | stopped a thirteenth time at 1.92 us, over the limit of 12 restarts then in force (now 30) |
+| slow_cold, bench command outside CI | as above | no stop in its first 90 minutes; ended unfinished |
+| typ, `make check` on a clean clone of 8b67a54 | present circuit and deck | ran to the end of its record (3.16 us) with four restarts in 70 CPU-minutes, then lost its result: the segment runner wrote the last segment's length to six digits and took its end for an early stop. The runner is mended and tested; the bench was not run again. |
 
 ### 1.2 Records outside CI
 
@@ -89,15 +98,16 @@ The sign-off at all corners, the main job:
 
     make signoff
 
-The tests, as CI runs them (installs the packages, builds, runs pytest, the sign-off and beside it
-the whole-converter transient at typ, then prints the pending list and the CPU time of each bench):
+The tests, as CI runs them (installs the packages, builds, runs pytest and the sign-off, then prints
+the pending list and the CPU time of each bench):
 
     make check
 
-The whole-converter transient at every corner of its rows, outside CI (about an hour of one core a
-corner):
+The whole-converter transient at every corner of its rows, or at typ alone, outside CI (about an
+hour of one core a corner):
 
     make convert
+    make convert-typ
 
 One bench at one corner while designing:
 
