@@ -24,7 +24,8 @@ cap_cmim capacitors. The registers and XOR gates are the kit's sg13g2_stdcell tr
 Every figure below is simulated on the schematic. The DC benches carry an estimated gate and wire
 load of 3 fF on each tap input stage; no other wire load is estimated yet, and nothing is simulated
 on an extracted layout or on the model. The sign-off rows come from `make check` on clean clones of
-commits ae7da69 and 8b67a54 (`signoff run signoff/vco_adc.toml`), which gave the same figures. The
+commits ae7da69, 8b67a54 and 55957a0 (`signoff run signoff/vco_adc.toml`), which gave the same
+figures; the last ran in 14 minutes on 8 cores and 97 CPU-minutes. The
 four rows of the whole-converter transient have no figure from the present convert bench yet
 (section 1.1). The following table gives the worst figure of each row over the corners and common
 modes it is judged at.
