@@ -243,14 +243,13 @@ def plan(text):
     return Plan(circuit, step, stop, maximum, wrdata[0])
 
 
-def deck_text(plan_, header, netlist, start, stop, maximum, conditions, options):
+def deck_text(plan_, header, netlist, start, stop, maximum, conditions):
     body = shift_sources(plan_.circuit, start, plan_.stop) if start > 0 else list(plan_.circuit)
     return "\n".join([
         f"* segment from {start * 1e9:.4f} ns",
         f'.include "{header}"',
         f'.include "{netlist}"',
         *body,
-        *([f".options {options}"] if options else []),
         *conditions,
         ".control",
         "set filetype=binary",
@@ -279,12 +278,7 @@ def run_segment(folder, index, text):
     return raw, bool(STOPPED.search(text_log))
 
 
-def column(raw, vector):
-    match = re.fullmatch(r"i\((\w+)\)", vector, re.I)
-    return raw.column(vector if not match else f"i({match[1]})")
-
-
-def run(deck, table, folder, header, netlist, options=""):
+def run(deck, table, folder, header, netlist):
     """Run the deck's transient in segments; returns the restart times."""
     plan_ = plan(Path(deck).read_text())
     folder = Path(folder)
@@ -294,13 +288,13 @@ def run(deck, table, folder, header, netlist, options=""):
         fine = start < fine_until
         stop = min(fine_until, plan_.stop) if fine else plan_.stop
         maximum = FINE_STEP if fine else plan_.maximum
-        text = deck_text(plan_, header, netlist, start, stop, maximum, conditions, options)
+        text = deck_text(plan_, header, netlist, start, stop, maximum, conditions)
         raw, stopped = run_segment(folder, index, text)
         index += 1
         times = raw.data[:, 0] + start
         reached = float(times[-1])
         keep = slice(None) if not pieces else slice(1, None)
-        pieces.append(np.column_stack([times[keep]] + [column(raw, vector)[keep] for vector in plan_.vectors]))
+        pieces.append(np.column_stack([times[keep]] + [raw.column(vector)[keep] for vector in plan_.vectors]))
         if reached >= stop - END_TOLERANCE and not stopped:
             if stop >= plan_.stop - END_TOLERANCE:
                 break

@@ -150,7 +150,7 @@ def test_plan_without_tran_fails():
 
 def test_segment_deck_holds_the_restart_point():
     plan = transient.plan(DECK)
-    text = transient.deck_text(plan, "h.spice", "c.spice", 100e-9, 104e-9, 10e-12, [".ic v(a)=0.4"], "")
+    text = transient.deck_text(plan, "h.spice", "c.spice", 100e-9, 104e-9, 10e-12, [".ic v(a)=0.4"])
     assert "tran 5e-10 4e-09 0 1e-11" in text
     assert ".ic v(a)=0.4" in text and "save all" in text
     assert "ven en 0 pwl(0 {vdd})" in text
@@ -158,7 +158,7 @@ def test_segment_deck_holds_the_restart_point():
 
 def test_segment_deck_writes_its_length_in_full():
     plan = transient.plan(DECK)
-    text = transient.deck_text(plan, "h.spice", "c.spice", 2302.4166e-9, 3160e-9, 1e-9, [], "")
+    text = transient.deck_text(plan, "h.spice", "c.spice", 2302.4166e-9, 3160e-9, 1e-9, [])
     assert "tran 5e-10 8.575834e-07 0 1e-09" in text
 
 
