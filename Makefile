@@ -6,7 +6,7 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES := numpy scipy matplotlib pytest
 
-.PHONY: all deps build test signoff convert convert-typ check clean
+.PHONY: all deps build test signoff convert convert-typ budget margins check clean
 
 all: build
 
@@ -23,9 +23,9 @@ deps:
 # Build
 # -----------------------------------------------------------------------------
 
-# The circuits are hand-written SPICE and need no compiling; the build checks
-# that every block and bench deck is in place.
-build:
+# The circuits are hand-written SPICE and need no compiling. The build draws
+# the core and checks that every block and bench deck is in place.
+build: layout
 	@for file in spice/bias.spice spice/regulator.spice spice/v2i.spice spice/ring.spice \
 	    spice/taps.spice spice/core.spice spice/vco_adc.spice; do \
 	    test -s $$file || { echo "missing $$file"; exit 1; }; done
@@ -54,6 +54,15 @@ convert: build
 convert-typ: build
 	signoff sim records/vco_adc.toml convert --corner typ --out build/signoff/convert_typ
 
+# Saturation margins of the mirror devices at every corner.
+margins: build
+	signoff sim records/margins.toml margins --out build/signoff/margins
+
+# Offset budget from the kit's mismatch coefficients, written into doc/.
+budget: build
+	signoff sim records/budget.toml budget --corner typ --out build/signoff/budget
+	cp build/signoff/budget/spec/budget/typ/budget.rst doc/offset_budget.rst
+
 check: deps build test
 	@mkdir -p build
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
@@ -63,3 +72,48 @@ check: deps build test
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Records outside the sign-off
+# -----------------------------------------------------------------------------
+
+.PHONY: mismatch coupling crossings
+
+RECORD_CORES ?= 2
+
+# offset samples at slow_cold and fast_hot, about an hour of CPU
+mismatch: build
+	signoff sim records/mismatch.toml offset -j $(RECORD_CORES) --out build/signoff/mismatch
+
+# ring pull at typ, about 15 CPU-minutes
+coupling: build
+	signoff sim records/coupling.toml coupling --out build/signoff/coupling
+
+# shortest bench of each block at the four crossings, about 75 CPU-minutes
+crossings: build
+	signoff sim records/crossings.toml startup stability tuning supply powerdown \
+	    -j $(RECORD_CORES) --out build/signoff/crossings
+
+# -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+
+.PHONY: layout
+
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+# Magic runs in build/layout, where it may leave its own files, and reads no
+# console, so that a script error ends the run instead of waiting for input.
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/core.gds
+	cd build/layout && PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/core.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/core.gds || { tail -n 20 build/layout/magic.log; exit 1; }
+	@grep '^core:' build/layout/magic.log
+
+# PNG of the drawn core for the documents (doc/core_layout.png)
+.PHONY: plot
+plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png

@@ -65,8 +65,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-save v(vdd) i(vdd) v(en) v(clk) v(sp) v(sn) v(rst_n) v(xdut.rail) v(xdut.xcore.xv2ia.isense)
-+ v(xdut.xcore.itune_a) v(xdut.xcore.xv2ib.isense) v(xdut.xcore.itune_b) v(xdut.tapa0)
+save v(vdd) i(vdd) v(en) v(clk) v(sp) v(sn) v(rst_n) v(xdut.rail) v(xdut.xcore.itune_a)
++ v(xdut.xcore.tune_a) v(xdut.xcore.itune_b) v(xdut.xcore.tune_b) v(xdut.tapa0)
 + v(xdut.tapa1) v(xdut.tapa2) v(xdut.tapa3) v(xdut.tapa4) v(xdut.tapa5) v(xdut.tapa6)
 + v(xdut.tapa7) v(xdut.tapa8) v(xdut.tapa9) v(xdut.tapa10) v(xdut.tapa11) v(xdut.tapa12)
 + v(xdut.tapa13) v(xdut.tapa14) v(xdut.tapb0) v(xdut.tapb1) v(xdut.tapb2) v(xdut.tapb3)
@@ -80,8 +80,8 @@ save v(vdd) i(vdd) v(en) v(clk) v(sp) v(sn) v(rst_n) v(xdut.rail) v(xdut.xcore.x
 * same number of iterations and did not stop in a 100 ns test.
 tran 0.5n 3160n 0 0.25n
 wrdata convert.txt v(vdd) i(vdd) v(en) v(clk) v(sp) v(sn) v(rst_n) v(xdut.rail)
-+ v(xdut.xcore.xv2ia.isense) v(xdut.xcore.itune_a) v(xdut.xcore.xv2ib.isense)
-+ v(xdut.xcore.itune_b) v(xdut.tapa0) v(xdut.tapa1) v(xdut.tapa2) v(xdut.tapa3)
++ v(xdut.xcore.itune_a) v(xdut.xcore.tune_a) v(xdut.xcore.itune_b)
++ v(xdut.xcore.tune_b) v(xdut.tapa0) v(xdut.tapa1) v(xdut.tapa2) v(xdut.tapa3)
 + v(xdut.tapa4) v(xdut.tapa5) v(xdut.tapa6) v(xdut.tapa7) v(xdut.tapa8) v(xdut.tapa9)
 + v(xdut.tapa10) v(xdut.tapa11) v(xdut.tapa12) v(xdut.tapa13) v(xdut.tapa14)
 + v(xdut.tapb0) v(xdut.tapb1) v(xdut.tapb2) v(xdut.tapb3) v(xdut.tapb4) v(xdut.tapb5)

@@ -1,4 +1,4 @@
-regulator loop stability at the rings' own rail load
+regulator loop stability at the rings' own rail loads
 *==============================================================================
 * stability.sp  Regulator loop gain opened at fb
 *==============================================================================
@@ -6,21 +6,21 @@ regulator loop stability at the rings' own rail load
 .include spice/core.spice
 .include benches/analog_path.inc
 
-* A first transient runs the rings at +FS and -FS and measures the rail
-* current. The rings are then stopped, a kit rppd carries each measured current
-* in turn, and an AC run injects in series with fb. The sources' DC values
-* set the AC operating point with everything enabled.
-.param iload   = 5u
+* changed by alterparam for the AC runs
+.param running = 0
 .param rings   = 1
-.param sheet   = 260
+.param length  = 200
 
 *------------------------------------------------------------------------------
 * Supplies and controls
 *------------------------------------------------------------------------------
-vdd   vdd   0 {vdd}
-vref  vref  0 {vref}
-ven   en    0 dc {vdd} pwl(0 0 100n 0 101n {vdd})
-vring ring_en 0 dc {vdd*rings} pwl(0 0 100n 0 101n {vdd*rings})
+* With running = 1 each enable is flat at its level, in the PWL as well as at
+* DC, because the fallback transient operating point of the AC run evaluates
+* PWL sources at time zero.
+vdd   vdd     0 {vdd}
+vref  vref    0 {vref}
+ven   en      0 dc {vdd} pwl(0 {vdd*running} 100n {vdd*running} 101n {vdd})
+vring ring_en 0 dc {vdd*rings} pwl(0 {vdd*rings*running} 100n {vdd*rings*running} 101n {vdd*rings})
 
 * input through the divider's 50 kOhm
 vp   sp   0 dc {vcm+0.1} pwl(0 {vcm+0.1} 2200n {vcm+0.1} 2201n {vcm-0.1})
@@ -33,10 +33,17 @@ xrn  sn   vinn 0 rppd w=1u l=190u
 *------------------------------------------------------------------------------
 xdut  vdd 0 en ring_en vref vinp vinn rail_out rail fb analog_path
 vrail rail_out rail 0
-* While the rings run, the load's far end sits at vref and carries almost
-* nothing; with the rings stopped it returns to ground.
-xload rail load_end 0 rppd w=1u l={vref/(iload*sheet)*1e-6}
-vload load_end 0 {vref*rings}
+
+* While the rings run, the load's far end follows the rail, so that it carries
+* nothing during wake-up either. With the rings stopped it returns to ground.
+xload rail load_end 0 rppd w=1u l={length*1e-6}
+vload load_end load_return 0
+eload load_return 0 rail 0 {rings}
+
+* Sheet reference for the load, same width and voltage, so that each corner's
+* load is sized from its own rppd.
+vsheet sheet_top 0 {vref}
+xsheet sheet_top 0 0 rppd w=1u l=1000u
 
 *------------------------------------------------------------------------------
 * Loop break
@@ -45,51 +52,72 @@ vload load_end 0 {vref*rings}
 * keeps the operating point.
 vinj  fb rail_out dc 0 ac 1
 
-* The beta multiplier has a zero-current operating point too, so the AC
-* operating point is started at the running one.
-.nodeset v(xdut.xbias.pgate)={vdd-0.5} v(xdut.xbias.ncas)=0.6 v(xdut.xbias.ngate)=0.2
-.nodeset v(rail)=0.85 v(rail_out)=0.85
-
 .options method=gear reltol=1e-4
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save i(vrail) v(rail) v(en) v(vdd)
+
+*------------------------------------------------------------------------------
+* Rail loads
+*------------------------------------------------------------------------------
+save i(vrail) i(vsheet) v(rail) v(en) v(vdd) v(vref)
 tran 0.5n 3200n 0 1n
 wrdata stability.txt v(rail) v(en) v(vdd)
 meas tran load_plus  avg i(vrail) from=1200n to=2200n
 meas tran load_minus avg i(vrail) from=2400n to=3200n
-let plus_ua = 1e6 * load_plus
-let minus_ua = 1e6 * load_minus
-echo "rail load at +FS and -FS in uA: $&plus_ua $&minus_ua"
-set load_plus = $&load_plus
-set load_minus = $&load_minus
 
-* lightest and heaviest load
-alterparam iload = $load_plus
+* The rings are held until the rail passes about 0.5 V, so their held current
+* is taken while the rail rises through 20 to 40% of vref. ring_en low cannot
+* stand for them, because it also stops the tuning currents and leaves the
+* rail unloaded above vref.
+let reference = v(vref)[0]
+let held_low  = 0.2 * reference
+let held_high = 0.4 * reference
+meas tran held_from when v(rail)=$&held_low  rise=1
+meas tran held_to   when v(rail)=$&held_high rise=1
+meas tran load_held avg i(vrail) from=$&held_from to=$&held_to
+meas tran sheet_current find i(vsheet) at=3200n
+let ohms_per_um = -reference / sheet_current / 1000
+echo "load rppd: $&ohms_per_um ohm per um of length at w = 1 um"
+set currents  = ( $&load_plus $&load_minus $&load_held )
+set names     = ( plus minus held )
+set per_um    = $&ohms_per_um
+set reference = $&reference
+
+*------------------------------------------------------------------------------
+* Loop gain at each load
+*------------------------------------------------------------------------------
+* The rings are stopped and a kit rppd carries each measured current in turn.
+* measure.post takes the phase margin of each table.
+alterparam running = 1
 alterparam rings = 0
-reset
-ac dec 40 100 1g
-let loop = -v(rail_out) / v(fb)
-let magnitude = db(loop)
-let angle = 180 / pi * cph(loop)
-meas ac unity when magnitude=0 fall=1
-meas ac lag find angle at=unity
-let margin = 180 + lag
-echo "phase_margin_deg = $&margin"
+foreach index 1 2 3
+  set name = $names[$index]
+  set current = $currents[$index]
+  let microns = $reference / ($current * $per_um)
+  set microns = $&microns
+  alterparam length = $microns
+  reset
 
-alterparam iload = $load_minus
-reset
-ac dec 40 100 1g
-let loop = -v(rail_out) / v(fb)
-let magnitude = db(loop)
-let angle = 180 / pi * cph(loop)
-meas ac unity when magnitude=0 fall=1
-meas ac lag find angle at=unity
-let margin = 180 + lag
-echo "phase_margin_deg = $&margin"
+  op
+  let carried_ua = 1e6 * i(vload)
+  let target_ua = 1e6 * $current
+  let rail = v(rail_out)
+  let pgate = v(xdut.xbias.pgate)
+  let ngate = v(xdut.xbias.ngate)
+  let drive = v(xdut.xreg.drive)
+  echo "$name: rail $&rail V, bias pgate $&pgate V and ngate $&ngate V, pass gate $&drive V"
+  echo "$name: load rppd of $microns um carries $&carried_ua uA"
+  echo "load_{$name}_ua = $&target_ua"
+
+  ac dec 40 100 1g
+  let loop = -v(rail_out) / v(fb)
+  let loop_real = real(loop)
+  let loop_imag = imag(loop)
+  wrdata stability_{$name}.txt loop_real loop_imag
+end
 .endc
 
 .end

@@ -14,7 +14,11 @@ supply bench: +FS and -FS at vdd and after 100 mV supply steps within range
 vdd  vdd  0 pwl( 0 {vdd} 6650n {vdd} 6750n {vdd+step_one} 12300n {vdd+step_one} 12400n
 + {vdd+step_two})
 vref vref 0 {vref}
-ven  en   0 pwl(0 0 100n 0 101n 1.08)
+
+* en follows every supply step, because a high level below vdd leaves PMOS
+* gates driven by en partly on.
+ven  en   0 pwl( 0 0 100n 0 101n {vdd} 6650n {vdd} 6750n {vdd+step_one} 12300n {vdd+step_one}
++ 12400n {vdd+step_two})
 
 * input through the divider's 50 kOhm
 vp   sp   0 pwl( 0 {vcm+0.1} 3900n {vcm+0.1} 3901n {vcm-0.1} 6650n {vcm-0.1} 6651n

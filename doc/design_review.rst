@@ -142,3 +142,124 @@ case with its fix and the run that covers it.
      - moderate
      - Mismatch samples at slow_cold and fast_hot as well.
      - Open, on the pending list.
+
+3 Review of the first cut
+=========================
+
+The netlists of the first cut and its sign-off figures were reviewed against
+the specification, and the revised plan was read again by hand calculation.
+The following table gives each failing case with its severity, the fix that
+the circuit now carries and the row or run that covers it. Section 5 of the
+README gives the figures of each run named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The whole-converter transient stopped with 'timestep too small' where
+       the level shifters fought their load while the rail ramped, where many
+       tap channels switched together and at clock edges on vdd_sw.
+     - serious
+     - Level-restore stages without a latch, on vdd_sw, which stays off until
+       a rail-good sensor trips. Odd taps preset to the rail so that no tap
+       moves at release. Header gate held hard at vss once vdd_sw is good.
+       The convert bench runs in segments and restarts from its last
+       accepted point, with a 0.25 ns maximum step.
+     - Convert bench (rows wakeup, function, function_typ, power) at typ,
+       slow_cold and fast_hot, outside the sign-off for its CPU time.
+   * - Untrimmed offset of 7.6 to 8.0% of span (|mean| + 3 sigma), two
+       thirds of the variance from separate bias outputs for the two stages.
+     - serious
+     - Each ring sums one drain of each stage, so every term common to one
+       stage cancels. Tails, mirrors and the rings' own mirrors are sized
+       from an offset budget (doc/offset_budget.rst).
+     - Row offset (30 samples at typ), the mismatch record at slow_cold and
+       fast_hot, and the budget table.
+   * - INL of 0.56 to 0.59% of span. The pair bends with m, which rose from
+       0.34 at typ to 0.48 at slow_cold, an output mirror sat in triode and
+       the rings' NMOS copy sat at its saturation edge.
+     - serious
+     - m of 0.20 at typ and 0.25 at slow_cold. Every mirror device at least
+       50 mV above saturation at slow_cold, checked in operating points at
+       both common modes and both full-scale inputs. Mirror ratios from
+       separate unit devices, because the kit's PMOS current does not scale
+       with width alone.
+     - Row inl at every corner and both common modes.
+   * - The supply bench read a leaking power-down switch at fast_hot (2.1%
+       of span).
+     - serious
+     - en follows vdd in the bench, and every block buffers en on vdd before
+       any PMOS gate.
+     - Row supply_shift at every corner.
+   * - The stability bench took its AC operating point in power-down and
+       never ran the held rings' light load.
+     - moderate
+     - Enables flat at their running level before the AC reset, a third
+       load point for the held rings, and the load sized with each corner's
+       own sheet resistance.
+     - Row stability at every corner.
+   * - Ring range margin of 0.6% at slow_cold.
+     - moderate
+     - Lower m and f0 re-centred for a lowest ring of at least 0.55 MHz and a
+       highest of at most 3.6 MHz.
+     - Rows ring_fmin and ring_fmax.
+   * - Rings that run at one frequency on a shared rail may pull each other
+       into lock.
+     - moderate
+     - The coupling record times the phase difference of the two rings near
+       the offset point after the input has moved them apart. It finds the
+       rings locked over 4.8 mV of input. A resistor in each ring's supply
+       took that to 0.28 mV but cost the ring range at slow_cold, so it is
+       not fitted and the case stays open (doc/failures.rst).
+     - make coupling (records/coupling.toml), and row inl, whose mid-scale
+       point the pull moves.
+   * - The DC rows are taken without the clock, so neither clock current
+       nor tap kickback reaches them.
+     - moderate
+     - None in those benches, which keep their CPU time. The convert bench
+       and the model's agreement judge the clocked circuit.
+     - Rows function and model_agreement.
+   * - At vcm 0.83 V and +FS a drain held by a plain PMOS diode leaves the
+       pair in triode, and at vcm 0.77 V and -FS the lowest source nears the
+       tails' saturation.
+     - serious
+     - NMOS level shift on every drain, the pair at W/L 1 so that its
+       sources sit lower at fast_hot_low, and the lowest source at least
+       0.27 V above vss at slow_cold.
+     - Rows inl and supply_shift at slow_cold and fast_hot_low.
+   * - Tail-to-tail mismatch within one stage reaches the drains almost
+       whole, and tails large enough for it take microseconds to charge
+       from a 0.5 uA bias output.
+     - serious
+     - Tails of 145 um2 whose gate is a 6 uA diode, fed through a PMOS
+       mirror from a cascoded x3 copy of the bias input.
+     - Rows offset and wakeup.
+   * - m of 0.27 at typ grows to 0.38 at slow_cold.
+     - moderate
+     - m of 0.20 at typ, 0.25 at slow_cold and 0.15 at fast_hot, with the
+       pair at W/L 1 and the tails fed from a cascoded copy of the bias.
+     - Rows inl and ring_fmin at slow_cold.
+   * - vref/R tails need a loop of their own.
+     - moderate
+     - Not chosen, so no second loop is built.
+     - None needed.
+   * - A short run at a small input cannot see a dead zone, and the CPU
+       table summed to the whole budget.
+     - serious
+     - Coupling measured from the phase difference over a long window. The
+       CPU table is re-costed from measured runs.
+     - make coupling, and the CPU table in doc/cpu_table.rst.
+   * - The tuning curve bent most at ff, 1.08 V and 105 C (0.93% of span).
+     - serious
+     - Headroom rules held at that corner too, which the lock adds as
+       fast_hot_low for the tuning rows.
+     - Rows inl, ring_fmin, ring_fmax and offset_nominal at fast_hot_low.
+   * - The whole-converter transient costs about twenty times its budget.
+     - serious
+     - Record cut to the wake-up, eight samples at each full-scale input and
+       a short mid-scale window. The bench stays outside the sign-off.
+     - make convert, and signoff/pending.

@@ -46,6 +46,13 @@ simulations in ngspice at the corner named.
    * - Apparent settling errors of a few percent.
      - Trapezoidal integration rang on ammeter currents by 3.4% a step.
      - Every bench uses Gear integration.
+   * - Bias ran 7.9% low at 1.32 V in the supply bench at fast_hot.
+     - en came from a lower supply than vdd, so the PMOS switches XMoffp and
+       XMoffs saw 0.24 V of gate drive, about the threshold at ff and 105 C,
+       and conducted.
+     - A second minimum inverter on vdd gives en_buffered, which drives both
+       PMOS switches. Power-down current 0.323 uA at fast_hot (0.320 uA
+       before), and start-up reaches its current at slow_cold and fast_hot.
 
 1.2 Regulator
 -------------
@@ -60,6 +67,19 @@ simulations in ngspice at the corner named.
    * - Regulator leaks 82 nA at fast_hot with en low.
      - Subthreshold leakage of the 20 um pass device into the rail pull-down.
      - Open. A longer pass device is the candidate fix.
+   * - XMoffd and XMoffm conducted when en came from a supply below vdd.
+     - Their gates took the raw en.
+     - They take en_buffered from a second minimum inverter on vdd.
+   * - Phase margin 41.6 degrees at slow_cold and 46.6 degrees at typ with the
+       held rings' load of 2.3 and 3.6 uA.
+     - The 10 kOhm nulling resistor was below 1/gm of the pass device at such
+       a load, so the compensation zero lay in the right half plane.
+     - XRz of 200 squares (about 50 kOhm). Over the three corners the worst
+       load then gives 84 to 86 degrees. With a fixed 2.3 uA load the margin
+       is 66 degrees at slow_cold, 57 at typ and 53 at fast_hot, where the
+       held rings draw about 9 uA. With the same analog path the rail
+       settles to 1% 0.48 us after en at slow_cold (0.50 us before) and
+       0.31 us at fast_hot (0.27 us before).
 
 1.3 V-to-I stages and rings
 ---------------------------
@@ -111,6 +131,79 @@ simulations in ngspice at the corner named.
    * - Mismatch samples all equal.
      - A second seed option after the kit header's own was ignored.
      - One header per seed, with its seed line replaced.
+   * - Mirror ratio of 0.42 instead of 0.2 between a 36 um and a 7.2 um
+       wide PMOS of equal length, so each ring ran on twice its current.
+     - The kit's PMOS current does not scale with width alone (5.4 uA and
+       2.2 uA at the same bias for 36 and 7.2 um).
+     - Every mirror is built from separate units of one device, ten at the
+       input and four at the output of each drain mirror.
+   * - Pair in triode at fast_hot_low, vcm 0.83 V, +FS, mirror input 38 mV
+       into triode at typ.
+     - At 1.08 V the stack of mirror input, pair and source leaves no room
+       for a weak-inversion pair whose source follows the input to 0.71 V.
+     - Pair at W/L 1 (8 by 8 um), so that its source sits near 0.58 V there,
+       and a wider level shift that leaves the mirror input 0.2 V. Every
+       mirror device then keeps at least 82 mV above saturation at
+       slow_cold, and the drain stays at least 0.22 V above its source.
+   * - The rings' NMOS copy 100 mV into triode at typ after the ring mirror
+       went to W/L 0.15 for matching.
+     - Its drain is the rail less the PMOS diode's gate drive, about 0.35 V,
+       while W/L 0.15 needs 0.34 V at 4 uA.
+     - Ring NMOS mirror at W/L 0.5 and the PMOS diode at W/L 8 (32 by 4 um),
+       which leaves the copy 65 to 150 mV above saturation.
+   * - Offset of -1.0% and INL of 0.9% of span at typ in the tuning bench
+       with a 0.15 uA level-shift sink.
+     - A falling mirror gate was pulled down by the sink alone, so a
+       full-scale step settled in about 1.5 us and every window read the
+       curve of the previous input.
+     - 1 uA sink with a level shift of W/L 18, so that the shift stays near
+       0.2 V. A full-scale step settles within about 0.5 us at typ and
+       slow_cold.
+   * - Power-down current of 1.50 uA at fast_hot, against 0.32 uA before the
+       stages were rebuilt.
+     - Gate leakage of the drain mirrors' 48 units, about 9.5 nA each with
+       the gate held at vss and the source at vdd, and 88 nA through the
+       tail driver's PMOS.
+     - The tail driver's gate is pulled to vdd in power-down. The mirror
+       gates stay at vss for a fast wake-up, and their leakage stands in the
+       1.38 uA that the powerdown bench now reads.
+   * - Rail ripple of 16 mV peak to peak at slow_cold with 4 uA rings.
+     - Each ring draws its current from the rail only while a rising edge is
+       in progress, at 15 times the ring frequency, beyond the regulator.
+     - Rail capacitor from 3 to 5 pF, the most the regulator's budget
+       allows: 10 mV peak to peak at slow_cold and 5 mV at fast_hot.
+   * - supply_shift of 0.99% of span at slow_cold.
+     - The tail driver's NMOS copy had its drain on a PMOS diode from vdd, so
+       its drain moved with the supply and its current rose 3.3% per 100 mV.
+     - The copy is cascoded from a stacked input diode. The tuning currents
+       then move 2.1 and 3.5% per 100 mV at slow_cold, mostly through the
+       bias block's own output.
+   * - Wake-up of the tuning current took 1.56 us at slow_cold when the bias
+       block fed the tail diodes with 6 uA directly.
+     - Twelve copies of the bias output on pgate slowed the bias start-up to
+       0.38 us, and the drain mirrors' gates rose while the tails were off,
+       then had to slew down through the 1 uA sinks.
+     - Dropped. The stage's own cascoded copy and PMOS mirror feed the tail
+       diode, and the rail and tuning current settle within 0.60 and 0.70 us
+       at slow_cold.
+   * - The two rings locked over 4.2 mV of input near mid-scale at typ
+       (coupling record) and the tuning bench's mid-scale point moved by up
+       to 0.6% of span, which dominates its INL.
+     - Both rings share the rail, whose ripple from each ring's rising edges
+       pulls the other ring.
+     - A 10 kOhm rppd in each ring's supply took the lock range to 0.28 mV.
+       Its drop of up to 70 mV then put the rings' NMOS copy in triode at
+       fast_hot, and the mirror widened for headroom (NMOS W/L 1, PMOS W/L
+       20 with the starving devices at L = 0.75 um) spread the rings' centre
+       frequency by 4.9 from slow_cold to fast_hot, so ring B fell to 0.40
+       MHz at slow_cold. 6 kOhm left a lock range of 2.9 mV. The filters are
+       not fitted. Open.
+   * - Tuning bench windows too short for the slower ring at slow_cold.
+     - The slower ring runs near 0.5 to 0.6 MHz at slow_cold towards -FS,
+       a period of up to 2 us, longer than the shortest windows of 1.25 us.
+     - Windows of at least 1.7 us at every input (19.7 us in all). The
+       mismatch record at slow_cold and fast_hot uses the offset bench with
+       longer windows (benches/offset_long.sp).
 
 1.4 Tap detectors
 -----------------
@@ -249,12 +342,66 @@ simulations in ngspice at the corner named.
        of the slowest ring, which runs near 0.5 MHz at -FS there.
      - Windows of 2.6 us at full scale, shorter towards mid-scale.
    * - The stability bench gave no figure at slow_cold.
-     - Its AC operating point does not converge there. Gmin and source
-       stepping fail with NaN node voltages, and the bias lands in its
-       zero-current state. Nodesets at the running bias did not help.
-     - Open. The transient part of the same bench still gives the rail's
-       wake-up at slow_cold.
+     - Gmin and source stepping failed after the reset, and the fallback
+       transient operating point evaluated each PWL source at time zero,
+       where en and ring_en were low, so the AC point was the power-down
+       state. Nodesets at the running bias did not help.
+     - Before the reset, alterparam makes both enables flat at their level
+       in the PWL as well as at DC. Gmin stepping then converges at every
+       corner to the running point (rail 0.850 V, bias running), which the
+       bench prints, and the nodesets were dropped.
    * - CI failed on a sign-off that ended SIGNOFF OPEN.
      - The Makefile expected the verdict alone on the last line, which also
        carries a summary.
      - The check accepts the verdict followed by its summary.
+   * - supply_shift of 2.14% of span at fast_hot.
+     - The supply bench held en at 1.08 V while vdd stepped to 1.32 V, so the
+       PMOS switches gated by en conducted.
+     - en follows every supply step with a 1 ns edge, and every block
+       buffers en on vdd before its PMOS gates.
+   * - The stability bench's load rppd was up to 10% off its current.
+     - One sheet resistance of 260 ohm served every corner. A DC run at
+       0.85 V gives 257 ohm at typ, 280 ohm at wcs and -40 C and 235 ohm at
+       bcs and 105 C.
+     - A 1000 um rppd at vref in the first transient gives the corner's own
+       sheet, and the operating point of each AC run prints the load's
+       current, within 0.2% of its target.
+   * - The held rings' rail current read -9 uA.
+     - The load's far end sat at vref during the transient, so the load fed
+       up to 9 uA into the rail while it ramped, which also hastened the
+       rail's wake-up.
+     - The far end follows the rail through a controlled source while the
+       rings run and returns to ground for the AC runs.
+   * - ring_en low could not stand for the held rings.
+     - It also stops the tuning currents. The rail then carried 6 nA and rose
+       to 0.93 V at typ, out of regulation.
+     - The held current is the rail current while the rail rises through 20
+       to 40% of vref during wake-up, below the rings' release.
+
+1.6 Layout
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - LVS found no rppd in the drawn core.
+     - Magic writes no EXTBlock (111/0) over rppd bodies, and the kit's deck
+       takes a resistor without it for no device.
+     - After the GDS is written, the layout script adds EXTBlock over each
+       resistor body and its poly heads with 0.18 um to spare.
+   * - pSD.i and pSD.j in the kit's maximal deck at every transistor.
+     - With only the bottom gate contact drawn, Magic's MOS generator places
+       the guard ring so close that the implant no longer encloses the gate.
+     - Every transistor is generated with 1 um from its core to the guard
+       ring's contact row.
+   * - V1.b, M1.b and Metal1 area errors at every device with W under
+       0.58 um or L under 0.42 um.
+     - The generator's gate Via1 and its source and drain Via1 land 0.19 um
+       apart there, below the 0.22 um of V1.b.
+     - Such devices are generated without Via1, and the script draws its own
+       Via1 0.3 um out from each contact on a Metal1 strip.
+   * - V1.c at every Via1 drawn by the script.
+     - A 0.2 um Via1 square in Magic leaves 5 nm of Metal1 around the cut,
+       and the deck asks for 10 nm.
+     - Each such Via1 sits on a 0.3 um Metal1 pad.

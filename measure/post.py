@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
-from .figures import average_power, inl_endpoint, settle_time
+from .figures import average_power, inl_endpoint, phase_margin, settle_time
 from .flags import clock_edges, missed, sample
 from .ring import STAGES, crossings, frequency, transitions
 from .wave import read
@@ -28,6 +28,7 @@ SETTLED_SPAN = 500e-9
 SETTLE = 150e-9
 SUPPLY_SETTLE = 300e-9
 SENSE_OHMS = 10e3
+LOADS = ("plus", "minus", "held")
 DECIMATOR_BUDGET_UW = 50.0
 VDD_RANGE = (1.0799, 1.3201)
 
@@ -177,8 +178,8 @@ def convert(folder):
         raise MeasureError("the +FS plateau ends too soon after the wake-up limit")
     settled = (time >= steps[0][1] - SETTLED_SPAN) & (time <= steps[0][1])
     rail = table["v(xdut.rail)"]
-    tune_a = table["v(xdut.xcore.xv2ia.isense)"] - table["v(xdut.xcore.itune_a)"]
-    tune_b = table["v(xdut.xcore.xv2ib.isense)"] - table["v(xdut.xcore.itune_b)"]
+    tune_a = table["v(xdut.xcore.itune_a)"] - table["v(xdut.xcore.tune_a)"]
+    tune_b = table["v(xdut.xcore.itune_b)"] - table["v(xdut.xcore.tune_b)"]
     difference = (tune_a - tune_b) / SENSE_OHMS
     before = time <= steps[0][1]
     rail_time = settle_time(time[before], rail[before], start, float(rail[settled].mean()))
@@ -235,6 +236,14 @@ def stability(folder):
     wake = settle_time(table.x, rail, start, float(rail[settled].mean()))
     note(f"rail settled to {float(rail[settled].mean()):.4f} V")
     report("rail_wake_us", 1e6 * wake)
+
+    margins = []
+    for load in LOADS:
+        gain = read(folder / f"stability_{load}.txt")
+        margin = phase_margin(gain.x, gain["loop_real"] + 1j * gain["loop_imag"])
+        report(f"phase_margin_{load}_deg", margin)
+        margins.append(margin)
+    report("phase_margin_deg", min(margins))
 
 
 BENCHES = {"stability": stability, "convert": convert, "tuning": tuning, "offset": offset, "supply": supply}

@@ -5,10 +5,12 @@
 .subckt bias vdd vss en ireg iv2ia iv2ib
 
 *------------------------------------------------------------------------------
-* Enable inverse
+* Enable inverse and buffer
 *------------------------------------------------------------------------------
-XMenp  enb   en    vdd   vdd  sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum width, long L for low leakage
-XMenn  enb   en    vss   vss  sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum width, long L for low leakage
+XMenp  enb         en          vdd vdd sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum width, long L for low leakage
+XMenn  enb         en          vss vss sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum width, long L for low leakage
+XMbufp en_buffered enb         vdd vdd sg13_lv_pmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum width, long L for low leakage
+XMbufn en_buffered enb         vss vss sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum width, long L for low leakage
 
 *------------------------------------------------------------------------------
 * Core
@@ -51,9 +53,11 @@ XCramp sense vdd               cap_cmim     w=5u   l=5u                         
 *------------------------------------------------------------------------------
 * Power-down
 *------------------------------------------------------------------------------
-XMoffp pgate en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ small switch, long L for low leakage
-XMoffc ncas  enb   vss   vss  sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ small switch, long L for low leakage
-XMoffg ngate enb   vss   vss  sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ small switch, long L for low leakage
-XMoffs sense en    vdd   vdd  sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ small switch, long L for low leakage
+* The PMOS switches take en through the buffer on vdd, because an en driven
+* from a lower supply leaves them partly on.
+XMoffp pgate       en_buffered vdd vdd sg13_lv_pmos w=0.3u  l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ small switch, long L for low leakage
+XMoffc ncas        enb         vss vss sg13_lv_nmos w=0.3u  l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ small switch, long L for low leakage
+XMoffg ngate       enb         vss vss sg13_lv_nmos w=0.3u  l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ small switch, long L for low leakage
+XMoffs sense       en_buffered vdd vdd sg13_lv_pmos w=0.3u  l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ small switch, long L for low leakage
 
 .ends bias

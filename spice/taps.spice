@@ -49,6 +49,14 @@ XMclamp     x       hold     vss     vss     sg13_lv_nmos w=0.3u  l=0.13u ad=0.1
 + x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14
 + vdd_sw rst_n
 
+* enable buffer on vdd
+* No PMOS gate takes the en pin itself, because an en level a little below
+* vdd would leave a PMOS switch half on.
+XMenBarP    en_bar   en       vdd     vdd     sg13_lv_pmos w=0.15u l=1u    ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum width, long L for low leakage
+XMenBarN    en_bar   en       vss     vss     sg13_lv_nmos w=0.15u l=1u    ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum width, long L for low leakage
+XMenBufP    en_buf   en_bar   vdd     vdd     sg13_lv_pmos w=0.5u  l=0.13u ad=0.170p as=0.170p pd=1.68u ps=1.68u $ drives the header gate switches
+XMenBufN    en_buf   en_bar   vss     vss     sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives the header gate switches
+
 * rail-good sensor on vdd
 * vdd_sw stays off until the rail passes about 0.52 to 0.73 V (DC runs at the
 * corners), above the rings' release. Every tap then sits at a defined level
@@ -61,9 +69,9 @@ XMrailGoodN rail_good rail_low vss   vss     sg13_lv_nmos w=0.3u  l=0.13u ad=0.1
 
 * header gate, low when en and rail_good
 XMgateN1    gate_low rail_good vss   vss     sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak stack, slow header turn-on limits inrush
-XMgateN2    gate_mid en      gate_low vss    sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak stack, slow header turn-on limits inrush
-XMgateN3    header_gate en   gate_mid vss    sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak stack, slow header turn-on limits inrush
-XMgateP     header_gate en   vdd     vdd     sg13_lv_pmos w=2u    l=0.13u ad=0.680p as=0.680p pd=4.68u ps=4.68u $ cuts headers off within 1 ns
+XMgateN2    gate_mid en_buf  gate_low vss    sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak stack, slow header turn-on limits inrush
+XMgateN3    header_gate en_buf gate_mid vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak stack, slow header turn-on limits inrush
+XMgateP     header_gate en_buf vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ad=0.680p as=0.680p pd=4.68u ps=4.68u $ cuts headers off within 1 ns
 XMgateRail  header_gate rail_good vdd vdd    sg13_lv_pmos w=0.5u  l=0.13u ad=0.170p as=0.170p pd=1.68u ps=1.68u $ keeps headers off while the rail is low
 
 * stacked headers
@@ -77,7 +85,7 @@ XMdrain     vdd_sw  header_gate vss  vss     sg13_lv_nmos w=0.3u  l=0.13u ad=0.1
 * The weak stack alone let the header gate follow vdd_sw, which then drooped
 * about 45 mV at each clock edge. Once vdd_sw is good the gate is tied hard to
 * vss, through a series en switch so that power-down meets no fight.
-XMholdEn    hold_mid en      vss     vss     sg13_lv_nmos w=1u    l=0.13u ad=0.340p as=0.340p pd=2.68u ps=2.68u $ off at once when en falls
+XMholdEn    hold_mid en_buf  vss     vss     sg13_lv_nmos w=1u    l=0.13u ad=0.340p as=0.340p pd=2.68u ps=2.68u $ off at once when en falls
 XMholdGood  header_gate power_good hold_mid vss sg13_lv_nmos w=1u l=0.13u ad=0.340p as=0.340p pd=2.68u ps=2.68u $ strong, header gate stays at vss
 * A MOS gate capacitor here drove every transient into 'timestep too small'
 * with the kit's PSP models, so the decoupling is a MIM capacitor.

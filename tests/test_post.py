@@ -148,8 +148,8 @@ def convert_record(tmp_path, drop=None, rail_tau=0.1e-6, tune_tau=0.15e-6, enabl
     edges = clock_start + PERIOD * np.arange(int((time[-1] - clock_start) / PERIOD) + 1)
 
     names = ["time", "v(vdd)", "i(vdd)", "v(en)", "v(clk)", "v(sp)", "v(sn)", "v(rst_n)", "v(xdut.rail)",
-             "v(xdut.xcore.xv2ia.isense)", "v(xdut.xcore.itune_a)",
-             "v(xdut.xcore.xv2ib.isense)", "v(xdut.xcore.itune_b)"]
+             "v(xdut.xcore.itune_a)", "v(xdut.xcore.tune_a)",
+             "v(xdut.xcore.itune_b)", "v(xdut.xcore.tune_b)"]
     x = vid / 200.0
     columns = [time, np.full_like(time, VDD), np.full_like(time, -100e-6), np.where(time > enable, VDD, 0.0),
                clock, VCM + vid / 2000, VCM - vid / 2000, np.where(time > release, VDD, 0.0), rail,
@@ -222,19 +222,51 @@ def test_convert_counts_a_lost_flag(tmp_path, capsys):
     assert found["missed"] >= 1
 
 
-def test_stability_rail_wake(tmp_path, capsys):
+def rail_record(folder, rail):
     time = np.arange(0, 3.2e-6, 1e-9)
-    awake = np.clip(time - 100e-9, 0, None)
-    rail = 0.85 * (1 - np.exp(-awake / 0.1e-6))
-    write_table(tmp_path / "stability.txt", ["time", "v(rail)", "v(en)", "v(vdd)"],
-                [time, rail, np.where(time > 100e-9, VDD, 0.0), np.full_like(time, VDD)])
+    write_table(folder / "stability.txt", ["time", "v(rail)", "v(en)", "v(vdd)"],
+                [time, rail(time), np.where(time > 100e-9, VDD, 0.0), np.full_like(time, VDD)])
+
+
+def loop_tables(folder, second_poles):
+    """Two-pole loop gains, one table per load, unity gain near 3 MHz."""
+    frequency = np.logspace(2, 9, 281)
+    s = 2j * np.pi * frequency
+    for load, second in second_poles.items():
+        loop = 3e3 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * second)))
+        write_table(folder / f"stability_{load}.txt", ["frequency", "loop_real", "loop_imag"],
+                    [frequency, loop.real, loop.imag])
+
+
+def awake(time):
+    return 0.85 * (1 - np.exp(-np.clip(time - 100e-9, 0, None) / 0.1e-6))
+
+
+def test_stability_rail_wake(tmp_path, capsys):
+    rail_record(tmp_path, awake)
+    loop_tables(tmp_path, {"plus": 20e6, "minus": 20e6, "held": 5e6})
     found = figures(capsys, "stability", tmp_path)
     assert found["rail_wake_us"] == pytest.approx(0.1 * np.log(100), rel=1e-2)
 
 
+def test_stability_margin_is_the_worst_load(tmp_path, capsys):
+    rail_record(tmp_path, awake)
+    loop_tables(tmp_path, {"plus": 20e6, "minus": 10e6, "held": 3e6})
+    found = figures(capsys, "stability", tmp_path)
+    assert found["phase_margin_plus_deg"] > found["phase_margin_minus_deg"] > found["phase_margin_held_deg"]
+    assert found["phase_margin_deg"] == found["phase_margin_held_deg"]
+    # unity gain near 2.3 MHz with the second pole at 3 MHz
+    assert 45 < found["phase_margin_deg"] < 60
+
+
+def test_stability_without_a_load_table_fails(tmp_path, capsys):
+    rail_record(tmp_path, awake)
+    loop_tables(tmp_path, {"plus": 20e6, "minus": 20e6})
+    assert post.main(["post", "stability", str(tmp_path)]) == 1
+    assert "stability_held.txt" in capsys.readouterr().err
+
+
 def test_stability_rail_never_settling_fails(tmp_path, capsys):
-    time = np.arange(0, 3.2e-6, 1e-9)
-    rail = 0.85 + 0.05 * np.sin(2 * np.pi * 1e6 * time)
-    write_table(tmp_path / "stability.txt", ["time", "v(rail)", "v(en)", "v(vdd)"],
-                [time, rail, np.where(time > 100e-9, VDD, 0.0), np.full_like(time, VDD)])
+    rail_record(tmp_path, lambda time: 0.85 + 0.05 * np.sin(2 * np.pi * 1e6 * time))
+    loop_tables(tmp_path, {"plus": 20e6, "minus": 20e6, "held": 5e6})
     assert post.main(["post", "stability", str(tmp_path)]) == 1

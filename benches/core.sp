@@ -1,0 +1,60 @@
+core bench: lowest ring frequency of the drawn core at both full-scale inputs
+*==============================================================================
+* core.sp  Ring frequencies of the core at +FS and -FS
+*==============================================================================
+
+.include spice/bias.spice
+.include spice/regulator.spice
+.include spice/core.spice
+.include benches/analog_path.inc
+
+* supply, reference and controls
+vdd  vdd  0 {vdd}
+vref vref 0 {vref}
+
+ven  en   0 pwl(0 0 100n 0 101n {vdd})
+
+* Each full-scale input gets its own run from power-down, so that no window
+* waits for a full-scale step to settle. sign is +1 for +FS and -1 for -FS.
+.param sign=1
+vp   sp   0 {vcm+0.1*sign}
+vn   sn   0 {vcm-0.1*sign}
+xrp  sp   vinp 0 rppd w=1u l=190u
+xrn  sn   vinn 0 rppd w=1u l=190u
+
+* analog path with the tap input stages
+xdut vdd 0 en en vref vinp vinn rail rail rail analog_path
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+save v(vdd) v(en) v(sp) v(sn) v(xdut.tapa0) v(xdut.tapa1) v(xdut.tapa2) v(xdut.tapa3)
++ v(xdut.tapa4) v(xdut.tapa5) v(xdut.tapa6) v(xdut.tapa7) v(xdut.tapa8) v(xdut.tapa9)
++ v(xdut.tapa10) v(xdut.tapa11) v(xdut.tapa12) v(xdut.tapa13) v(xdut.tapa14)
++ v(xdut.tapb0) v(xdut.tapb1) v(xdut.tapb2) v(xdut.tapb3) v(xdut.tapb4) v(xdut.tapb5)
++ v(xdut.tapb6) v(xdut.tapb7) v(xdut.tapb8) v(xdut.tapb9) v(xdut.tapb10) v(xdut.tapb11)
++ v(xdut.tapb12) v(xdut.tapb13) v(xdut.tapb14)
+* wake-up within 1 us, then one period of the slower ring at slow_cold
+* (0.55 MHz) with 0.2 us to spare
+tran 0.5n 3200n 0 1n
+wrdata core_plus.txt v(vdd) v(en) v(sp) v(sn) v(xdut.tapa0) v(xdut.tapa1) v(xdut.tapa2)
++ v(xdut.tapa3) v(xdut.tapa4) v(xdut.tapa5) v(xdut.tapa6) v(xdut.tapa7) v(xdut.tapa8)
++ v(xdut.tapa9) v(xdut.tapa10) v(xdut.tapa11) v(xdut.tapa12) v(xdut.tapa13)
++ v(xdut.tapa14) v(xdut.tapb0) v(xdut.tapb1) v(xdut.tapb2) v(xdut.tapb3) v(xdut.tapb4)
++ v(xdut.tapb5) v(xdut.tapb6) v(xdut.tapb7) v(xdut.tapb8) v(xdut.tapb9) v(xdut.tapb10)
++ v(xdut.tapb11) v(xdut.tapb12) v(xdut.tapb13) v(xdut.tapb14)
+
+alterparam sign=-1
+reset
+tran 0.5n 3200n 0 1n
+wrdata core_minus.txt v(vdd) v(en) v(sp) v(sn) v(xdut.tapa0) v(xdut.tapa1) v(xdut.tapa2)
++ v(xdut.tapa3) v(xdut.tapa4) v(xdut.tapa5) v(xdut.tapa6) v(xdut.tapa7) v(xdut.tapa8)
++ v(xdut.tapa9) v(xdut.tapa10) v(xdut.tapa11) v(xdut.tapa12) v(xdut.tapa13)
++ v(xdut.tapa14) v(xdut.tapb0) v(xdut.tapb1) v(xdut.tapb2) v(xdut.tapb3) v(xdut.tapb4)
++ v(xdut.tapb5) v(xdut.tapb6) v(xdut.tapb7) v(xdut.tapb8) v(xdut.tapb9) v(xdut.tapb10)
++ v(xdut.tapb11) v(xdut.tapb12) v(xdut.tapb13) v(xdut.tapb14)
+.endc
+
+.end

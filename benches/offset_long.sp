@@ -1,0 +1,49 @@
+offset bench, long windows: mid-scale and +FS under one mismatch sample, clock held low
+*==============================================================================
+* offset_long.sp  Untrimmed offset with windows for slow_cold
+*==============================================================================
+
+.include spice/core.spice
+.include benches/analog_path.inc
+
+* supply, reference and controls
+vdd  vdd  0 {vdd}
+vref vref 0 {vref}
+
+ven  en   0 pwl(0 0 50n 0 51n {vdd})
+
+* input through the divider's 50 kOhm
+* mid-scale from the wake-up limit, then +FS, each window longer than one
+* period of the slower ring at slow_cold
+vp   sp   0 pwl( 0 {vcm} 2700n {vcm} 2701n {vcm+0.1})
+vn   sn   0 pwl( 0 {vcm} 2700n {vcm} 2701n {vcm-0.1})
+xrp  sp   vinp 0 rppd w=1u l=190u
+xrn  sn   vinn 0 rppd w=1u l=190u
+
+* analog path with the tap input stages
+xdut vdd 0 en en vref vinp vinn rail rail rail analog_path
+
+
+.options method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+save v(vdd) v(en) v(sp) v(sn) v(xdut.tapa0) v(xdut.tapa1) v(xdut.tapa2) v(xdut.tapa3)
++ v(xdut.tapa4) v(xdut.tapa5) v(xdut.tapa6) v(xdut.tapa7) v(xdut.tapa8) v(xdut.tapa9)
++ v(xdut.tapa10) v(xdut.tapa11) v(xdut.tapa12) v(xdut.tapa13) v(xdut.tapa14)
++ v(xdut.tapb0) v(xdut.tapb1) v(xdut.tapb2) v(xdut.tapb3) v(xdut.tapb4) v(xdut.tapb5)
++ v(xdut.tapb6) v(xdut.tapb7) v(xdut.tapb8) v(xdut.tapb9) v(xdut.tapb10) v(xdut.tapb11)
++ v(xdut.tapb12) v(xdut.tapb13) v(xdut.tapb14)
+tran 0.5n 4900n 0 1n
+wrdata offset.txt v(vdd) v(en) v(sp) v(sn) v(xdut.tapa0) v(xdut.tapa1) v(xdut.tapa2)
++ v(xdut.tapa3) v(xdut.tapa4) v(xdut.tapa5) v(xdut.tapa6) v(xdut.tapa7) v(xdut.tapa8)
++ v(xdut.tapa9) v(xdut.tapa10) v(xdut.tapa11) v(xdut.tapa12) v(xdut.tapa13)
++ v(xdut.tapa14) v(xdut.tapb0) v(xdut.tapb1) v(xdut.tapb2) v(xdut.tapb3) v(xdut.tapb4)
++ v(xdut.tapb5) v(xdut.tapb6) v(xdut.tapb7) v(xdut.tapb8) v(xdut.tapb9) v(xdut.tapb10)
++ v(xdut.tapb11) v(xdut.tapb12) v(xdut.tapb13) v(xdut.tapb14)
+.endc
+
+.end
