@@ -198,6 +198,12 @@ simulations in ngspice at the corner named.
        frequency by 4.9 from slow_cold to fast_hot, so ring B fell to 0.40
        MHz at slow_cold. 6 kOhm left a lock range of 2.9 mV. The filters are
        not fitted. Open.
+   * - function_typ of 3.95 LSB at typ against at least 4 (convert bench).
+     - m of 0.20 at typ, chosen so that the ring range holds at slow_cold
+       and fast_hot, leaves a span of about 4 counts, and eight to ten
+       samples at each full scale read it to within a quarter count.
+     - Open. m of 0.25 at typ (shorter degeneration bars) was run only
+       together with the ring supply filters, which are not fitted.
    * - Tuning bench windows too short for the slower ring at slow_cold.
      - The slower ring runs near 0.5 to 0.6 MHz at slow_cold towards -FS,
        a period of up to 2 us, longer than the shortest windows of 1.25 us.

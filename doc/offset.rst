@@ -46,7 +46,7 @@ each run.
    * - Run
      - Netlist
      - |mean| + 3 sigma (% of span)
-   * - Row offset, typ, local sign-off run of the present circuit
+   * - Row offset, typ, CI run of 487c3a2
      - extracted core
      - 3.17 (mean -0.11, sigma 1.02), misses the 3% limit
    * - make mismatch, slow_cold
@@ -54,7 +54,8 @@ each run.
      - 2.68 (mean 0.24, sigma 0.81)
    * - make mismatch, fast_hot
      - schematic
-     - not finished when this table was written
+     - 2.12 (mean 0.16, sigma 0.66) over the first 28 of 30 samples, the
+       last two still running when this table was written
 
 The 30 samples at typ spread 17% wider than the budget's sigma of 0.87%. The
 budget takes each ring's frequency in proportion to its current and leaves

@@ -125,21 +125,41 @@ def analog_path(folder):
     return path
 
 
-def preamble(title, header, cells, path):
-    return [title, f".include {header}", f".include {cells}", f".include {Path.cwd() / 'spice/core.spice'}",
-            f".include {path}"]
-
-
-def deck(header, cells, path, vid, steps):
-    """A control script with one operating point per step."""
-    lines = preamble("offset budget", header, cells, path) + [
+def preamble(title, header, cells, path, vid):
+    """Models, cells and the analog path at a differential input vid."""
+    return [
+        title, f".include {header}", f".include {cells}", f".include {Path.cwd() / 'spice/core.spice'}",
+        f".include {path}",
         "vdd vdd 0 {vdd}", "vref vref 0 {vref}", "ven en 0 {vdd}",
         f"vp sp 0 {{vcm+{vid / 2}}}", f"vn sn 0 {{vcm-{vid / 2}}}",
         "xrp sp vinp 0 rppd w=1u l=190u", "xrn sn vinn 0 rppd w=1u l=190u",
         "xdut vdd 0 en en vref vinp vinn rail rail rail analog_path",
         ".nodeset v(xdut.xbias.pgate)={vdd-0.5} v(xdut.xbias.ncas)=0.6 v(xdut.xbias.ngate)=0.2 v(rail)=0.85",
-        ".control",
     ]
+
+
+def signoff_inputs():
+    """Run folder, model header and cell netlist of a signoff command bench."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
+    return folder, header, Path(netlist).read_text()
+
+
+def run_main(name, main):
+    """Run a command bench's main, failing with its message on a MeasureError."""
+    try:
+        main()
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def deck(header, cells, path, vid, steps):
+    """A control script with one operating point per step."""
+    lines = preamble("offset budget", header, cells, path, vid) + [".control"]
     tune = " ".join(TUNE)
     for index, (device, parameter, value) in enumerate(steps):
         if device is not None:
@@ -191,14 +211,7 @@ def operating_points(folder, header, cells, vid, steps):
 
 def device_values(folder, header, cells, devices_list):
     """Current and gm/Id of each device at mid-scale."""
-    lines = preamble("device values", header, cells, analog_path(folder)) + [
-        "vdd vdd 0 {vdd}", "vref vref 0 {vref}", "ven en 0 {vdd}",
-        "vp sp 0 {vcm}", "vn sn 0 {vcm}",
-        "xrp sp vinp 0 rppd w=1u l=190u", "xrn sn vinn 0 rppd w=1u l=190u",
-        "xdut vdd 0 en en vref vinp vinn rail rail rail analog_path",
-        ".nodeset v(xdut.xbias.pgate)={vdd-0.5} v(xdut.xbias.ncas)=0.6 v(xdut.xbias.ngate)=0.2 v(rail)=0.85",
-        ".control", "op",
-    ]
+    lines = preamble("device values", header, cells, analog_path(folder), 0.0) + [".control", "op"]
     for device in devices_list:
         lines.append(f"print {device.probe}[ids] {device.probe}[gm] {device.probe}[cgg]")
     lines += [".endc", ".end"]
@@ -366,12 +379,7 @@ def write_table(table, total, base, span, path):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
-    cells_text = Path(netlist).read_text()
+    folder, header, cells_text = signoff_inputs()
     table, total, base, span = budget(folder, header, cells_text)
     for line in write_table(table, total, base, span, folder / "budget.rst"):
         print(line)
@@ -380,8 +388,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"budget: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main("budget", main)

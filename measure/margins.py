@@ -14,14 +14,12 @@ margins.txt in $SIGNOFF_DIR and prints margin_mv, pair_vds_mv and source_mv,
 each the least over both cases.
 """
 
-import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 from . import MeasureError
-from .budget import analog_path, devices, open_ring, preamble
+from .budget import analog_path, devices, open_ring, preamble, run_main, signoff_inputs
 
 CASES = ((0.83, 0.2), (0.77, -0.2))
 MIRRORS = r"\.(xtail_[pn]|xsink_[pn]|xref_copy\d+|xref_cas|xdrive|xmirror_(?:in|out)_[pn]\d+|xbias_n|xbias_p)$"
@@ -30,14 +28,8 @@ NODES = ("v(xdut.xcore.xv2ia.source_p)", "v(xdut.xcore.xv2ia.source_n)",
 
 
 def deck(header, cells, path, vcm, vid, probed):
-    lines = preamble("saturation margins", header, cells, path) + [
-        f".param vcm={vcm}",
-        "vdd vdd 0 {vdd}", "vref vref 0 {vref}", "ven en 0 {vdd}",
-        f"vp sp 0 {{vcm+{vid / 2}}}", f"vn sn 0 {{vcm-{vid / 2}}}",
-        "xrp sp vinp 0 rppd w=1u l=190u", "xrn sn vinn 0 rppd w=1u l=190u",
-        "xdut vdd 0 en en vref vinp vinn rail rail rail analog_path",
-        ".nodeset v(xdut.xbias.pgate)={vdd-0.5} v(xdut.xbias.ncas)=0.6 v(xdut.xbias.ngate)=0.2 v(rail)=0.85",
-        ".control", "op", f"print {' '.join(NODES)}",
+    lines = preamble("saturation margins", header, cells, path, vid) + [
+        f".param vcm={vcm}", ".control", "op", f"print {' '.join(NODES)}",
     ]
     for device in probed:
         lines.append(f"print {device.probe}[vds] {device.probe}[vdss]")
@@ -99,12 +91,8 @@ def margins(folder, header, cells_text):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
-    least, pair, source, lines = margins(folder, header, Path(netlist).read_text())
+    folder, header, cells_text = signoff_inputs()
+    least, pair, source, lines = margins(folder, header, cells_text)
     for line in lines:
         print(f"# {line}")
     print(f"margin_mv = {least * 1e3:.1f}")
@@ -113,8 +101,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"margins: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main("margins", main)

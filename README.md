@@ -76,9 +76,17 @@ models stop the transient now and then, so the bench restarts from the last acce
 (measure/transient.py) and prints its restarts.
 
 The three corners of the present circuit were started together with the other records, on a machine
-loaded with about eleven simulations. At the time of this table typ had reached 2.08 us with 14
-restarts, fast_hot 1.50 us with 22 restarts, and slow_cold, with no stop, had not written its first
-segment; none had given a figure yet.
+loaded with about eleven simulations. The following table gives each run.
+
+| Run | Result |
+|---|---|
+| typ, `make convert` (signoff sim of records/vco_adc.toml) | ran through 3.16 us with 11 restarts in about 110 minutes; settle_us 0.431 (rail 0.398 us, tuning current 0.431 us), missed 0, span_lsb 3.95 (+2.20 counts over 10 samples at +FS, -1.75 over 8 at -FS), supply_uw 174.6 (124.6 uW from transistors plus the decimator's 50 uW budget) |
+| fast_hot, same run | had reached 2.16 us with 21 restarts after about 130 minutes; no figure yet |
+| slow_cold, same run | had run 130 minutes without a stop and without finishing its first segment; no figure yet |
+
+At typ the rows wakeup (and the stretch wakeup_fast), function and power are met, and function_typ
+misses its 4 LSB by 0.05 LSB: the modulation depth was cut to 0.20 at typ to keep the ring range at
+slow_cold, which leaves a span of about 4 counts.
 
 ### 1.2 Records outside CI
 
@@ -87,9 +95,9 @@ the schematic of v2i and ring instead of the extracted core, the table says so.
 
 | Record | Run | Result |
 |---|---|---|
-| Mismatch at the extremes | `make mismatch`, 30 fixed seeds of the offset bench with long windows at slow_cold and fast_hot, schematic | slow_cold: \|mean\| + 3 sigma of 2.68% of span (mean 0.24%, sigma 0.81%), met; fast_hot: the record was still running (2.51% over its first 12 samples) |
+| Mismatch at the extremes | `make mismatch`, 30 fixed seeds of the offset bench with long windows at slow_cold and fast_hot, schematic | slow_cold: \|mean\| + 3 sigma of 2.68% of span (mean 0.24%, sigma 0.81%), met; fast_hot: 2.12% over the first 28 of its 30 samples (mean 0.16%, sigma 0.66%), the last two still running when this table was written |
 | Ring coupling | `make coupling`, typ, schematic (ring load caps of 7.8 um, one trim before the present 7.3 um) | the rings locked while the input was held 2 mV from their offset point, so the lock range is at least 4.8 mV of input, against about 1 mV; slope 4.17 kHz per mV; listed as open |
-| Crossings | `make crossings`, schematic, at ss -40 C with bcs passives (1.08 V), ff 105 C 1.08 V with wcs passives, ss 105 C (1.08 V) and ff -40 C (1.32 V) | startup met (0.99993 to 1.00000); stability 73.1 to 91.5 deg; ring range 1.05 to 3.14 MHz; INL at most 0.45% but 0.539% of span at ff 105 C 1.08 V with wcs passives and vcm 0.83 V, as at fast_hot_low (listed); the supply and powerdown benches at the crossings were still running |
+| Crossings | `make crossings`, schematic, at ss -40 C with bcs passives (1.08 V), ff 105 C 1.08 V with wcs passives, ss 105 C (1.08 V) and ff -40 C (1.32 V) | startup met (0.99993 to 1.00000); stability 73.1 to 91.5 deg; ring range 1.05 to 3.14 MHz; INL at most 0.45% but 0.539% of span at ff 105 C 1.08 V with wcs passives and vcm 0.83 V, as at fast_hot_low (listed); supply_shift at most 0.64%; power-down current 0.89, 0.10 and 0.47 uA, while the powerdown bench at ss -40 C with bcs passives did not finish within signoff's 30-minute limit (listed) |
 | Half step, tuning bench | typ, vcm 0.77 V, maximum step 1 ns (sign-off run) and 0.5 ns | INL 0.497 and 0.461% of span, fmin 1.3998 and 1.4003 MHz, fmax 2.1348 and 2.1364 MHz, offset_nominal -0.517 and -0.488% |
 | Offset budget | `make budget`, typ, schematic (doc/offset.rst) | sigma of 0.87% of span from the kit's coefficients, led by the rings' diodes (0.49%), starving NMOS (0.36%) and tails (0.33%) |
 | Saturation margins | `make margins`, every corner, schematic | least mirror margin 67 mV at typ, 79 mV at slow_cold, -17 mV at fast_hot and -24 mV at fast_hot_low (the tail driver's copy) |
