@@ -200,13 +200,18 @@ def currents(output, count):
     return result
 
 
-def operating_points(folder, header, cells, vid, steps):
-    path = folder / f"budget_{len(steps)}_{vid:+.3f}.sp"
-    path.write_text(deck(header, cells, analog_path(folder), vid, steps))
-    run = subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True, cwd=folder)
+def simulate(folder, name, text):
+    """Run one deck with ngspice in the run folder; returns its output."""
+    (folder / name).write_text(text)
+    run = subprocess.run(["ngspice", "-b", name], capture_output=True, text=True, cwd=folder)
     if run.returncode != 0:
-        raise MeasureError(f"ngspice failed on {path.name}: {run.stderr.strip()[-400:]}")
-    return currents(run.stdout, len(steps))
+        raise MeasureError(f"ngspice failed on {name}: {run.stderr.strip()[-400:]}")
+    return run.stdout
+
+
+def operating_points(folder, header, cells, vid, steps):
+    name = f"budget_{len(steps)}_{vid:+.3f}.sp"
+    return currents(simulate(folder, name, deck(header, cells, analog_path(folder), vid, steps)), len(steps))
 
 
 def device_values(folder, header, cells, devices_list):
@@ -215,13 +220,9 @@ def device_values(folder, header, cells, devices_list):
     for device in devices_list:
         lines.append(f"print {device.probe}[ids] {device.probe}[gm] {device.probe}[cgg]")
     lines += [".endc", ".end"]
-    path = folder / "budget_devices.sp"
-    path.write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True, cwd=folder)
-    if run.returncode != 0:
-        raise MeasureError(f"ngspice failed on {path.name}: {run.stderr.strip()[-400:]}")
+    output = simulate(folder, "budget_devices.sp", "\n".join(lines) + "\n")
     values = {}
-    for match in re.finditer(r"@n\.(\S+)\.nsg13_lv_\w+\[(\w+)\] = (\S+)", run.stdout):
+    for match in re.finditer(r"@n\.(\S+)\.nsg13_lv_\w+\[(\w+)\] = (\S+)", output):
         values.setdefault(match[1], {})[match[2]] = float(match[3])
     for device in devices_list:
         if set(values.get(device.path, {})) != {"ids", "gm", "cgg"}:
@@ -306,20 +307,24 @@ def budget(folder, header, cells_text):
     if not 0.05 < span < 4:
         raise MeasureError(f"span of {span:.3f} of the tuning current is not a working converter")
 
+    # the ring's own devices carry no tuning current, so only the rest is stepped
+    ring_share = ring_shares(values, ring, span)
+    stepped = [device for device in probed if device.path not in ring_share]
     steps = [(None, None, None)]
-    for device in probed:
+    for device in stepped:
         steps += [(device, "delvto", STEP_VT), (device, "factuo", 1 + STEP_BETA)]
     points = operating_points(folder, header, cells, 0.0, steps)
     base = offset_pct(*points[0], span)
 
-    ring_share = ring_shares(values, ring, span)
     rows = []
-    for index, device in enumerate(probed):
-        moved_vt = offset_pct(*points[1 + 2 * index], span) - base
-        moved_beta = offset_pct(*points[2 + 2 * index], span) - base
-        share = math.hypot(moved_vt / STEP_VT * device.sigma_vt, moved_beta / STEP_BETA * device.sigma_beta)
+    for device in probed:
         if device.path in ring_share:
             share = ring_share[device.path]
+        else:
+            index = stepped.index(device)
+            moved_vt = offset_pct(*points[1 + 2 * index], span) - base
+            moved_beta = offset_pct(*points[2 + 2 * index], span) - base
+            share = math.hypot(moved_vt / STEP_VT * device.sigma_vt, moved_beta / STEP_BETA * device.sigma_beta)
         point = values[device.path]
         rows.append((group(device.path), device, share, abs(point["gm"] / point["ids"]) if point["ids"] else 0.0,
                      abs(point["cgg"])))

@@ -15,11 +15,10 @@ each the least over both cases.
 """
 
 import re
-import subprocess
 from pathlib import Path
 
 from . import MeasureError
-from .budget import analog_path, devices, open_ring, preamble, run_main, signoff_inputs
+from .budget import analog_path, devices, open_ring, preamble, run_main, signoff_inputs, simulate
 
 CASES = ((0.83, 0.2), (0.77, -0.2))
 MIRRORS = r"\.(xtail_[pn]|xsink_[pn]|xref_copy\d+|xref_cas|xdrive|xmirror_(?:in|out)_[pn]\d+|xbias_n|xbias_p)$"
@@ -68,12 +67,8 @@ def margins(folder, header, cells_text):
         raise MeasureError("no mirror devices found")
     lines, least, pair, source = [], None, None, None
     for vcm, vid in CASES:
-        name = f"margins_{vcm:.2f}_{vid:+.1f}.sp"
-        (folder / name).write_text(deck(header, cells, path, vcm, vid, probed))
-        run = subprocess.run(["ngspice", "-b", name], capture_output=True, text=True, cwd=folder)
-        if run.returncode != 0:
-            raise MeasureError(f"ngspice failed on {name}: {run.stderr.strip()[-400:]}")
-        nodes, found = parse(run.stdout, probed)
+        output = simulate(folder, f"margins_{vcm:.2f}_{vid:+.1f}.sp", deck(header, cells, path, vcm, vid, probed))
+        nodes, found = parse(output, probed)
         high = "p" if vid > 0 else "n"
         low = "n" if vid > 0 else "p"
         drain_gap = nodes[f"v(xdut.xcore.xv2ia.drain_{high})"] - nodes[f"v(xdut.xcore.xv2ia.source_{high})"]
