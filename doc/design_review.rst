@@ -183,7 +183,7 @@ README gives the figures of each run named here.
        0.34 at typ to 0.48 at slow_cold, an output mirror sat in triode and
        the rings' NMOS copy sat at its saturation edge.
      - serious
-     - m of 0.20 at typ and 0.25 at slow_cold. Every mirror device at least
+     - m of 0.23 at typ and 0.30 at slow_cold. Every mirror device at least
        50 mV above saturation at slow_cold, checked in operating points at
        both common modes and both full-scale inputs. Mirror ratios from
        separate unit devices, because the kit's PMOS current does not scale
@@ -204,8 +204,11 @@ README gives the figures of each run named here.
      - Row stability at every corner.
    * - Ring range margin of 0.6% at slow_cold.
      - moderate
-     - Lower m and f0 re-centred for a lowest ring of at least 0.55 MHz and a
-       highest of at most 3.6 MHz.
+     - The ring's diode, NMOS copy and PMOS diode are built from the
+       starving devices' own units, so each starving current follows I0 at
+       every corner and the ring frequency spreads by about 2 instead of 4.2
+       from slow_cold to fast_hot. f0 is re-centred for a lowest ring of at
+       least 0.55 MHz and a highest of at most 3.6 MHz.
      - Rows ring_fmin and ring_fmax.
    * - Rings that run at one frequency on a shared rail may pull each other
        into lock.
@@ -229,7 +232,9 @@ README gives the figures of each run named here.
      - serious
      - NMOS level shift on every drain, the pair at W/L 1 so that its
        sources sit lower at fast_hot_low, and the lowest source at least
-       0.27 V above vss at slow_cold.
+       0.27 V above vss at slow_cold. Wide input switches and level shifts
+       at W/L 4.5 lift the drains, so the high-input pair device stays out of
+       triode at fast_hot_low and vcm 0.83 V.
      - Rows inl and supply_shift at slow_cold and fast_hot_low.
    * - Tail-to-tail mismatch within one stage reaches the drains almost
        whole, and tails large enough for it take microseconds to charge
@@ -240,7 +245,7 @@ README gives the figures of each run named here.
      - Rows offset and wakeup.
    * - m of 0.27 at typ grows to 0.38 at slow_cold.
      - moderate
-     - m of 0.20 at typ, 0.25 at slow_cold and 0.15 at fast_hot, with the
+     - m of 0.23 at typ, 0.30 at slow_cold and 0.18 at fast_hot, with the
        pair at W/L 1 and the tails fed from a cascoded copy of the bias.
      - Rows inl and ring_fmin at slow_cold.
    * - vref/R tails need a loop of their own.

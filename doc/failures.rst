@@ -197,7 +197,10 @@ simulations in ngspice at the corner named.
        20 with the starving devices at L = 0.75 um) spread the rings' centre
        frequency by 4.9 from slow_cold to fast_hot, so ring B fell to 0.40
        MHz at slow_cold. 6 kOhm left a lock range of 2.9 mV. The filters are
-       not fitted. Open.
+       not fitted. With the rings rebuilt on composite diodes (below), each
+       stage's rising current fell from about twice I0 to I0, and the
+       coupling record at typ reads a lock range of 0.064 mV with the rings
+       unlocked.
    * - function_typ of 3.95 LSB at typ against at least 4 (convert bench).
      - m of 0.20 at typ, chosen so that the ring range holds at slow_cold
        and fast_hot, leaves a span of about 4 counts, and eight to ten
@@ -210,6 +213,46 @@ simulations in ngspice at the corner named.
      - Windows of at least 1.7 us at every input (19.7 us in all). The
        mismatch record at slow_cold and fast_hot uses the offset bench with
        longer windows (benches/offset_long.sp).
+   * - INL of 0.543% of span at fast_hot_low, vcm 0.83 V, as a smooth
+       compression towards both full scales (the tuning currents alone gave
+       0.538% in a DC sweep).
+     - The high-input pair device sat 55 mV inside triode at +FS. Its drain
+       was only 0.12 V above the mirror gate at 105 C, and the 2 um input
+       switch dropped 87 mV of the mirror's headroom.
+     - Input switches 8 um wide and level shifts at W/L 3 (9 by 3 um). The
+       pair then kept 16 mV above saturation there, and the DC sweep's INL
+       fell to 0.09%. The level shifts are now W/L 4.5 at 1.5 uA (next
+       entry but one).
+   * - Ring frequency spread of 4.2 from slow_cold to fast_hot at mid-scale,
+       which held m to 0.20 at typ and so left function_typ (3.95 LSB),
+       offset (3.17%) and INL at typ (0.497%, from the rings' pull at
+       mid-scale) close to or past their limits.
+     - The falling current of each stage was 0.33 of I0 at slow_cold, 0.55
+       at typ and 0.73 at fast_hot (DC check of one starving device against
+       the diode). The kit's current at L = 3 um does not follow that of the
+       8.5 by 17 um diode over corners, nor does a wide device follow a
+       narrow one.
+     - The diode and its NMOS copy are six rows in series of six starving
+       units each, and the PMOS diode four rows of four PMOS starving units.
+       Each starving current then equals I0 within 3% at every corner, the
+       spread fell to about 2 and m rose to 0.26 at typ (degeneration of 22
+       instead of 33 um) with 8.4 um load capacitors.
+   * - Wake-up of the differential tuning current of 1.20 us at slow_cold
+       and 0.74 us at typ on the extracted core (1.06 and 0.43 us before the
+       two changes above), in a 1.6 us wake-up check of the analog path at
+       +FS.
+     - At wake-up each mirror gate overshoots, which turns its mirror almost
+       off, and then only the 1 uA sink pulls it back down across the 4 pF
+       of 13 mirror units and their wiring. The differential current stays
+       near zero meanwhile.
+     - Mirror units of 5 by 6 um instead of 5 by 8.6 um (a third less gate),
+       sinks of 1.5 uA (8.4 by 14 um) and level shifts of W/L 4.5 (13.5 by
+       3 um) for the same shift. The same check gives 0.74 us at slow_cold
+       and 0.53 us at typ. The pair keeps 45 mV above saturation at
+       fast_hot_low and the mirror inputs 61 mV at slow_cold (DC operating
+       points of the schematic). The shorter units copy about 10% more
+       current through their output conductance, so I0 is 5.0 uA and m 0.23
+       at typ.
 
 1.4 Tap detectors
 -----------------

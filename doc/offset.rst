@@ -12,7 +12,10 @@ both rings alike and drops out of their difference. What remains is the
 mismatch within a stage (its two tails, its two drain mirrors and level-shift
 sinks, its pair) and each ring's own mirror: the diode that takes the tuning
 current, the NMOS copy and PMOS diode that set the rising currents, and the
-fifteen starving devices of each polarity.
+fifteen starving devices of each polarity. The diode, the copy and the PMOS
+diode are built from the starving devices' own units, six rows in series of
+six units for each NMOS part and four of four for the PMOS diode, so each is
+matched as one device of its whole gate area.
 
 The budget below comes from `make budget` (measure/budget.py through
 records/budget.toml) at typ on the schematic. Each MOS device of stage A and
@@ -21,8 +24,9 @@ the ring's loop cut at stage 0, and the change of the two tuning currents per
 step, times the device's Pelgrom sigma from the kit's mismatch coefficients
 (3.9 mV um and 0.5 %um for sg13_lv_nmos, 2.2 mV um and 0.33 %um for
 sg13_lv_pmos), is its share. The ring's own devices carry no DC current into
-the tuning current, so their shares follow from their gm/Id at the same
-operating point: the diode sets every starving current, the copy and the PMOS
+the tuning current, so their shares follow from their gm/Id, which a 10 mV
+input step gives as the relative change of ring A's current over the change
+of each part's gate drive: the diode sets every starving current, the copy and the PMOS
 diode set the rising currents (half of each stage's delay), and each
 starving device sets half of one stage's delay in fifteen. Ring frequency is
 taken in proportion to its current. Stage B and ring B are mirror images, so
@@ -37,7 +41,7 @@ charge that the wake-up must deliver, from the same operating point.
 The offset row draws 30 fixed-seed mismatch samples of the offset bench at
 typ, on the drawn and extracted core. The records at slow_cold and fast_hot
 come from `make mismatch` (records/mismatch.toml). The following table gives
-each run.
+each run on the present circuit.
 
 .. list-table::
    :header-rows: 1
@@ -46,18 +50,17 @@ each run.
    * - Run
      - Netlist
      - |mean| + 3 sigma (% of span)
-   * - Row offset, typ, CI run of 487c3a2
+   * - Row offset, typ, `signoff sim signoff/vco_adc.toml offset --corner typ`
      - extracted core
-     - 3.17 (mean -0.11, sigma 1.02), misses the 3% limit
+     - 2.11 (mean -0.00, sigma 0.70)
    * - make mismatch, slow_cold
      - schematic
-     - 2.68 (mean 0.24, sigma 0.81)
+     - 2.95 (mean 0.33, sigma 0.87)
    * - make mismatch, fast_hot
      - schematic
-     - 2.12 (mean 0.16, sigma 0.66) over the first 28 of 30 samples, the
-       last two still running when this table was written
+     - not run on the present circuit
 
-The 30 samples at typ spread 17% wider than the budget's sigma of 0.87%. The
-budget takes each ring's frequency in proportion to its current and leaves
-out the pull of the two rings on each other near mid-scale, which moves the
-mid-scale point by up to 0.5% of span in the tuning bench.
+The 30 samples at typ spread within 4% of the budget's sigma of 0.73%. The
+earlier circuit, whose rings drew their falling current through a long
+diode that the short starving devices did not follow, gave 3.17% at typ
+(sigma 1.02% against a budget of 0.87%).

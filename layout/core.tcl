@@ -62,8 +62,17 @@ proc read_subckt {path name} {
                     lappend plain $word
                 }
             }
-            lappend devices [dict create inst $first model [lindex $plain end] \
-                nodes [lrange $plain 0 end-1] params $params]
+            # m parallel units are drawn as m devices, which LVS merges
+            set units 1
+            if {[dict exists $params m]} {
+                set units [dict get $params m]
+                dict unset params m
+            }
+            for {set unit 1} {$unit <= $units} {incr unit} {
+                set inst [expr {$units > 1 ? "${first}_$unit" : $first}]
+                lappend devices [dict create inst $inst model [lindex $plain end] \
+                    nodes [lrange $plain 0 end-1] params $params]
+            }
         }
     }
     return $devices

@@ -49,10 +49,11 @@ class Device:
     kind: str
     width: float
     length: float
+    units: int = 1
 
     @property
     def area(self):
-        return self.width * self.length * 1e12
+        return self.width * self.length * self.units * 1e12
 
     @property
     def sigma_vt(self):
@@ -74,6 +75,7 @@ class Device:
 # -----------------------------------------------------------------------------
 
 SIZE = re.compile(r"\bw=([\d.]+)u\s+l=([\d.]+)u")
+UNITS = re.compile(r"\bm=(\d+)\b")
 
 
 def devices(netlist, subckt, prefix):
@@ -95,7 +97,9 @@ def devices(netlist, subckt, prefix):
         size = SIZE.search(line)
         if kind is None or size is None:
             continue
-        found.append(Device(f"{prefix}.{words[0]}".lower(), kind, float(size[1]) * 1e-6, float(size[2]) * 1e-6))
+        units = UNITS.search(line)
+        found.append(Device(f"{prefix}.{words[0]}".lower(), kind, float(size[1]) * 1e-6, float(size[2]) * 1e-6,
+                            int(units[1]) if units else 1))
     if not found:
         raise MeasureError(f"no MOS devices in subcircuit {subckt}")
     return found
@@ -261,9 +265,41 @@ def combine(shares):
 
 
 RING_WEIGHTS = {"xdiode": 1.0, "xbias_n": 0.5, "xbias_p": 0.5}
+COMPOSITE = re.compile(r"\.(xdiode|xbias_n|xbias_p)\d+$")
 
 
-def ring_shares(values, ring_devices, span):
+@dataclass
+class Composite:
+    """Rows in series of parallel units, matched as one device of their whole area."""
+    path: str
+    kind: str
+    units: list
+
+    @property
+    def area(self):
+        return sum(unit.area for unit in self.units)
+
+    @property
+    def sigma_vt(self):
+        return A_VT[self.kind] * 1e-3 / math.sqrt(self.area)
+
+    @property
+    def sigma_beta(self):
+        return A_BETA[self.kind] * 1e-2 / math.sqrt(self.area)
+
+
+def composites(ring_devices):
+    """The ring's diode, NMOS copy and PMOS diode, each gathered from its rows."""
+    found = {}
+    for device in ring_devices:
+        match = COMPOSITE.search(device.path)
+        if match:
+            path = device.path[:match.start()] + "." + match[1]
+            found.setdefault(path, Composite(path, device.kind, [])).units.append(device)
+    return list(found.values())
+
+
+def ring_shares(gm_id, ring_devices, span):
     """Shares of the ring's own mirror devices, from their gm/Id.
 
     The diode sets every starving current, the NMOS copy and the PMOS diode set
@@ -274,7 +310,6 @@ def ring_shares(values, ring_devices, span):
     missing = [name for name in RING_WEIGHTS if name not in by_name]
     if missing:
         raise MeasureError(f"ring has no {', '.join(missing)}")
-    gm_id = {name: abs(values[by_name[name].path]["gm"] / values[by_name[name].path]["ids"]) for name in RING_WEIGHTS}
     shares = {}
     for name, weight in RING_WEIGHTS.items():
         device = by_name[name]
@@ -290,17 +325,59 @@ def ring_shares(values, ring_devices, span):
     return shares
 
 
+RING_NODES = ("v(xdut.xcore.tune_a)", "v(xdut.xcore.xringa.bias_p)", "v(rail)")
+RING_STEP = 0.01
+
+
+def ring_gm_id(folder, header, cells):
+    """gm/Id of ring A's NMOS and PMOS composites from a small input step.
+
+    The NMOS copy carries the diode's current, so both composites see the same
+    relative change of current; the diode's gate is the tuning node and the
+    PMOS diode's gate is bias_p, below the rail.
+    """
+    path = analog_path(folder)
+    points = []
+    for vid in (0.0, RING_STEP):
+        lines = preamble("ring gm/Id", header, cells, path, vid) + [
+            ".control", "op", f"print {' '.join(TUNE + RING_NODES)}", ".endc", ".end"]
+        output = simulate(folder, f"budget_ring_{vid:+.3f}.sp", "\n".join(lines) + "\n")
+        point = {}
+        for name in TUNE + RING_NODES:
+            match = re.search(re.escape(name) + r" = (\S+)", output)
+            if not match:
+                raise MeasureError(f"operating point printed no {name}")
+            point[name] = float(match[1])
+        points.append(point)
+    before, after = points
+    current = [(point[TUNE[0]] - point[TUNE[1]]) / SENSE_OHMS for point in points]
+    relative = (current[1] - current[0]) / ((current[1] + current[0]) / 2)
+    moved_n = after[RING_NODES[0]] - before[RING_NODES[0]]
+    moved_p = (after[RING_NODES[2]] - after[RING_NODES[1]]) - (before[RING_NODES[2]] - before[RING_NODES[1]])
+    if relative <= 0 or moved_n <= 0 or moved_p <= 0:
+        raise MeasureError("a rising input step did not raise ring A's current and both gate drives")
+    gm_id = {"xdiode": relative / moved_n, "xbias_p": relative / moved_p}
+    gm_id["xbias_n"] = gm_id["xdiode"]
+    return gm_id, current[0]
+
+
 def budget(folder, header, cells_text):
     folder = Path(folder).resolve()
     cells = folder / "budget_cells.spice"
     cells.write_text(open_ring(cells_text))
 
     stage = devices(cells_text, "v2i", "xdut.xcore.xv2ia")
-    ring = devices(cells_text, "ring", "xdut.xcore.xringa")
-    ring_dc = [device for device in ring if re.search(r"\.(xdiode|xbias_n|xbias_p)$", device.path)]
+    ring_units = devices(cells_text, "ring", "xdut.xcore.xringa")
+    ring_dc = composites(ring_units)
+    ring = [device for device in ring_units if not COMPOSITE.search(device.path)] + ring_dc
     bias = [device for device in devices(cells_text, "bias", "xdut.xbias") if re.search(r"xmo[23]$", device.path)]
     probed = stage + ring_dc + bias
-    values = device_values(folder, header, cells, probed)
+    values = device_values(folder, header, cells, stage + bias + [unit for part in ring_dc for unit in part.units])
+    gm_id, current = ring_gm_id(folder, header, cells)
+    for part in ring_dc:
+        name = part.path.rsplit(".", 1)[1]
+        values[part.path] = {"ids": current, "gm": gm_id[name] * current,
+                             "cgg": sum(values[unit.path]["cgg"] for unit in part.units)}
 
     full = operating_points(folder, header, cells, FULL_SCALE, [(None, None, None)])[0]
     span = 4 * (full[0] - full[1]) / (full[0] + full[1])
@@ -308,7 +385,7 @@ def budget(folder, header, cells_text):
         raise MeasureError(f"span of {span:.3f} of the tuning current is not a working converter")
 
     # the ring's own devices carry no tuning current, so only the rest is stepped
-    ring_share = ring_shares(values, ring, span)
+    ring_share = ring_shares(gm_id, ring, span)
     stepped = [device for device in probed if device.path not in ring_share]
     steps = [(None, None, None)]
     for device in stepped:

@@ -5,9 +5,11 @@
 
 Every mirror device of stage A and ring A must sit at least 50 mV above its
 saturation voltage (PSP's vdss), the pair's drains at least 0.1 V above their
-sources, and the lowest source at least 0.2 V above vss. The two hardest
-cases are taken at the corner of the run: vcm 0.83 V at +FS and vcm 0.77 V at
--FS. Diodes are left out, because their drain is their gate.
+sources, and the lowest source at least 0.2 V above vss. The pair's own
+margin is listed with the mirrors. The two hardest cases are taken at the
+corner of the run: vcm 0.83 V at +FS and vcm 0.77 V at -FS. Diodes are left
+out, because their drain is their gate, and of the ring's NMOS copy only the
+row at its drain is held, because the rows below it work in triode.
 
 Run as `python3 -m measure.margins` in a signoff command bench; it writes
 margins.txt in $SIGNOFF_DIR and prints margin_mv, pair_vds_mv and source_mv,
@@ -21,7 +23,7 @@ from . import MeasureError
 from .budget import analog_path, devices, open_ring, preamble, run_main, signoff_inputs, simulate
 
 CASES = ((0.83, 0.2), (0.77, -0.2))
-MIRRORS = r"\.(xtail_[pn]|xsink_[pn]|xref_copy\d+|xref_cas|xdrive|xmirror_(?:in|out)_[pn]\d+|xbias_n|xbias_p)$"
+MIRRORS = r"\.(xpair_[pn]|xtail_[pn]|xsink_[pn]|xref_copy\d+|xref_cas|xdrive|xmirror_(?:in|out)_[pn]\d+|xbias_n1)$"
 NODES = ("v(xdut.xcore.xv2ia.source_p)", "v(xdut.xcore.xv2ia.source_n)",
          "v(xdut.xcore.xv2ia.drain_p)", "v(xdut.xcore.xv2ia.drain_n)")
 

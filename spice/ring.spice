@@ -8,9 +8,27 @@
 * Starving bias
 *------------------------------------------------------------------------------
 
-xdiode  itune  itune  vss  vss  sg13_lv_nmos w=8.5u l=17u ad=2.89p  as=2.89p  pd=17.68u ps=17.68u  $ W/L 0.5 of the starving devices, 144 um2 for matching
-xbias_n bias_p itune  vss  vss  sg13_lv_nmos w=8.5u l=17u ad=2.89p  as=2.89p  pd=17.68u ps=17.68u  $ 1:1 copy of I0, W/L 0.5 keeps it saturated at fast_hot
-xbias_p bias_p bias_p rail rail sg13_lv_pmos w=32u  l=4u  ad=10.88p as=10.88p pd=64.68u ps=64.68u  $ W/L 8 of the PMOS starving devices, low drop keeps the copy saturated
+* The starving devices are short, and the kit's current at short L does not
+* follow a long device over corners: a 144 um2 diode gave falling currents of
+* 0.33 of I0 at slow_cold and 0.73 at fast_hot. The diode, its copy and the
+* PMOS diode are therefore rows in series of the starving devices' own units.
+
+xdiode1  itune   itune  diode1  vss  sg13_lv_nmos w=1.5u l=3u m=6 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  $ composite of 36 starving units, 162 um2 for matching
+xdiode2  diode1  itune  diode2  vss  sg13_lv_nmos w=1.5u l=3u m=6 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  $ row 2 of six
+xdiode3  diode2  itune  diode3  vss  sg13_lv_nmos w=1.5u l=3u m=6 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  $ row 3 of six
+xdiode4  diode3  itune  diode4  vss  sg13_lv_nmos w=1.5u l=3u m=6 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  $ row 4 of six
+xdiode5  diode4  itune  diode5  vss  sg13_lv_nmos w=1.5u l=3u m=6 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  $ row 5 of six
+xdiode6  diode5  itune  vss     vss  sg13_lv_nmos w=1.5u l=3u m=6 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  $ row 6 of six
+xbias_n1 bias_p  itune  copy1   vss  sg13_lv_nmos w=1.5u l=3u m=6 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  $ 1:1 copy of I0, the same composite as the diode
+xbias_n2 copy1   itune  copy2   vss  sg13_lv_nmos w=1.5u l=3u m=6 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  $ row 2 of six
+xbias_n3 copy2   itune  copy3   vss  sg13_lv_nmos w=1.5u l=3u m=6 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  $ row 3 of six
+xbias_n4 copy3   itune  copy4   vss  sg13_lv_nmos w=1.5u l=3u m=6 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  $ row 4 of six
+xbias_n5 copy4   itune  copy5   vss  sg13_lv_nmos w=1.5u l=3u m=6 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  $ row 5 of six
+xbias_n6 copy5   itune  vss     vss  sg13_lv_nmos w=1.5u l=3u m=6 ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  $ row 6 of six
+xbias_p1 bias_p  bias_p upper1  rail sg13_lv_pmos w=8u   l=1u m=4 ad=2.72p  as=2.72p  pd=16.68u ps=16.68u $ composite of 16 PMOS starving units, 128 um2
+xbias_p2 upper1  bias_p upper2  rail sg13_lv_pmos w=8u   l=1u m=4 ad=2.72p  as=2.72p  pd=16.68u ps=16.68u $ row 2 of four
+xbias_p3 upper2  bias_p upper3  rail sg13_lv_pmos w=8u   l=1u m=4 ad=2.72p  as=2.72p  pd=16.68u ps=16.68u $ row 3 of four
+xbias_p4 upper3  bias_p rail    rail sg13_lv_pmos w=8u   l=1u m=4 ad=2.72p  as=2.72p  pd=16.68u ps=16.68u $ row 4 of four
 
 *------------------------------------------------------------------------------
 * Stages
@@ -27,7 +45,7 @@ xinvert_n0 tap0    tap14  bottom0  vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p 
 xstarve_n0 bottom0 itune  vss      vss     sg13_lv_nmos w=1.5u l=3u    ad=0.51p  as=0.51p  pd=3.68u ps=3.68u  $ sets the falling current, W/L 0.5 as the diode
 xclamp0    tap0    clamp  vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap low until release
 xdummy_p0  tap0    rail   rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the preset for equal load
-xload0     tap0    vss    cap_cmim w=7.3u  l=7.3u                                                             $ sets f0 near 1.8 MHz at I0 = 4.7 uA with the preset load
+xload0     tap0    vss    cap_cmim w=8.4u  l=8.4u                                                             $ sets f0 near 1.9 MHz at I0 = 4.5 uA with the preset load
 
 * stage 1
 xstarve_p1 top1    bias_p rail     rail    sg13_lv_pmos w=8u   l=1u    ad=2.72p  as=2.72p  pd=16.68u ps=16.68u $ sets the rising current, W/L 8 for rail headroom
@@ -36,7 +54,7 @@ xinvert_n1 tap1    tap0   bottom1  vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p 
 xstarve_n1 bottom1 itune  vss      vss     sg13_lv_nmos w=1.5u l=3u    ad=0.51p  as=0.51p  pd=3.68u ps=3.68u  $ sets the falling current, W/L 0.5 as the diode
 xdummy1    tap1    vss    vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the clamp for equal load
 xpreset1   tap1    run    rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap at the rail until release
-xload1     tap1    vss    cap_cmim w=7.3u  l=7.3u                                                             $ sets f0 near 1.8 MHz at I0 = 4.7 uA with the preset load
+xload1     tap1    vss    cap_cmim w=8.4u  l=8.4u                                                             $ sets f0 near 1.9 MHz at I0 = 4.5 uA with the preset load
 
 * stage 2
 xstarve_p2 top2    bias_p rail     rail    sg13_lv_pmos w=8u   l=1u    ad=2.72p  as=2.72p  pd=16.68u ps=16.68u $ sets the rising current, W/L 8 for rail headroom
@@ -45,7 +63,7 @@ xinvert_n2 tap2    tap1   bottom2  vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p 
 xstarve_n2 bottom2 itune  vss      vss     sg13_lv_nmos w=1.5u l=3u    ad=0.51p  as=0.51p  pd=3.68u ps=3.68u  $ sets the falling current, W/L 0.5 as the diode
 xclamp2    tap2    clamp  vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap low until release
 xdummy_p2  tap2    rail   rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the preset for equal load
-xload2     tap2    vss    cap_cmim w=7.3u  l=7.3u                                                             $ sets f0 near 1.8 MHz at I0 = 4.7 uA with the preset load
+xload2     tap2    vss    cap_cmim w=8.4u  l=8.4u                                                             $ sets f0 near 1.9 MHz at I0 = 4.5 uA with the preset load
 
 * stage 3
 xstarve_p3 top3    bias_p rail     rail    sg13_lv_pmos w=8u   l=1u    ad=2.72p  as=2.72p  pd=16.68u ps=16.68u $ sets the rising current, W/L 8 for rail headroom
@@ -54,7 +72,7 @@ xinvert_n3 tap3    tap2   bottom3  vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p 
 xstarve_n3 bottom3 itune  vss      vss     sg13_lv_nmos w=1.5u l=3u    ad=0.51p  as=0.51p  pd=3.68u ps=3.68u  $ sets the falling current, W/L 0.5 as the diode
 xdummy3    tap3    vss    vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the clamp for equal load
 xpreset3   tap3    run    rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap at the rail until release
-xload3     tap3    vss    cap_cmim w=7.3u  l=7.3u                                                             $ sets f0 near 1.8 MHz at I0 = 4.7 uA with the preset load
+xload3     tap3    vss    cap_cmim w=8.4u  l=8.4u                                                             $ sets f0 near 1.9 MHz at I0 = 4.5 uA with the preset load
 
 * stage 4
 xstarve_p4 top4    bias_p rail     rail    sg13_lv_pmos w=8u   l=1u    ad=2.72p  as=2.72p  pd=16.68u ps=16.68u $ sets the rising current, W/L 8 for rail headroom
@@ -63,7 +81,7 @@ xinvert_n4 tap4    tap3   bottom4  vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p 
 xstarve_n4 bottom4 itune  vss      vss     sg13_lv_nmos w=1.5u l=3u    ad=0.51p  as=0.51p  pd=3.68u ps=3.68u  $ sets the falling current, W/L 0.5 as the diode
 xclamp4    tap4    clamp  vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap low until release
 xdummy_p4  tap4    rail   rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the preset for equal load
-xload4     tap4    vss    cap_cmim w=7.3u  l=7.3u                                                             $ sets f0 near 1.8 MHz at I0 = 4.7 uA with the preset load
+xload4     tap4    vss    cap_cmim w=8.4u  l=8.4u                                                             $ sets f0 near 1.9 MHz at I0 = 4.5 uA with the preset load
 
 * stage 5
 xstarve_p5 top5    bias_p rail     rail    sg13_lv_pmos w=8u   l=1u    ad=2.72p  as=2.72p  pd=16.68u ps=16.68u $ sets the rising current, W/L 8 for rail headroom
@@ -72,7 +90,7 @@ xinvert_n5 tap5    tap4   bottom5  vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p 
 xstarve_n5 bottom5 itune  vss      vss     sg13_lv_nmos w=1.5u l=3u    ad=0.51p  as=0.51p  pd=3.68u ps=3.68u  $ sets the falling current, W/L 0.5 as the diode
 xdummy5    tap5    vss    vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the clamp for equal load
 xpreset5   tap5    run    rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap at the rail until release
-xload5     tap5    vss    cap_cmim w=7.3u  l=7.3u                                                             $ sets f0 near 1.8 MHz at I0 = 4.7 uA with the preset load
+xload5     tap5    vss    cap_cmim w=8.4u  l=8.4u                                                             $ sets f0 near 1.9 MHz at I0 = 4.5 uA with the preset load
 
 * stage 6
 xstarve_p6 top6    bias_p rail     rail    sg13_lv_pmos w=8u   l=1u    ad=2.72p  as=2.72p  pd=16.68u ps=16.68u $ sets the rising current, W/L 8 for rail headroom
@@ -81,7 +99,7 @@ xinvert_n6 tap6    tap5   bottom6  vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p 
 xstarve_n6 bottom6 itune  vss      vss     sg13_lv_nmos w=1.5u l=3u    ad=0.51p  as=0.51p  pd=3.68u ps=3.68u  $ sets the falling current, W/L 0.5 as the diode
 xclamp6    tap6    clamp  vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap low until release
 xdummy_p6  tap6    rail   rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the preset for equal load
-xload6     tap6    vss    cap_cmim w=7.3u  l=7.3u                                                             $ sets f0 near 1.8 MHz at I0 = 4.7 uA with the preset load
+xload6     tap6    vss    cap_cmim w=8.4u  l=8.4u                                                             $ sets f0 near 1.9 MHz at I0 = 4.5 uA with the preset load
 
 * stage 7
 xstarve_p7 top7    bias_p rail     rail    sg13_lv_pmos w=8u   l=1u    ad=2.72p  as=2.72p  pd=16.68u ps=16.68u $ sets the rising current, W/L 8 for rail headroom
@@ -90,7 +108,7 @@ xinvert_n7 tap7    tap6   bottom7  vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p 
 xstarve_n7 bottom7 itune  vss      vss     sg13_lv_nmos w=1.5u l=3u    ad=0.51p  as=0.51p  pd=3.68u ps=3.68u  $ sets the falling current, W/L 0.5 as the diode
 xdummy7    tap7    vss    vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the clamp for equal load
 xpreset7   tap7    run    rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap at the rail until release
-xload7     tap7    vss    cap_cmim w=7.3u  l=7.3u                                                             $ sets f0 near 1.8 MHz at I0 = 4.7 uA with the preset load
+xload7     tap7    vss    cap_cmim w=8.4u  l=8.4u                                                             $ sets f0 near 1.9 MHz at I0 = 4.5 uA with the preset load
 
 * stage 8
 xstarve_p8 top8    bias_p rail     rail    sg13_lv_pmos w=8u   l=1u    ad=2.72p  as=2.72p  pd=16.68u ps=16.68u $ sets the rising current, W/L 8 for rail headroom
@@ -99,7 +117,7 @@ xinvert_n8 tap8    tap7   bottom8  vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p 
 xstarve_n8 bottom8 itune  vss      vss     sg13_lv_nmos w=1.5u l=3u    ad=0.51p  as=0.51p  pd=3.68u ps=3.68u  $ sets the falling current, W/L 0.5 as the diode
 xclamp8    tap8    clamp  vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap low until release
 xdummy_p8  tap8    rail   rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the preset for equal load
-xload8     tap8    vss    cap_cmim w=7.3u  l=7.3u                                                             $ sets f0 near 1.8 MHz at I0 = 4.7 uA with the preset load
+xload8     tap8    vss    cap_cmim w=8.4u  l=8.4u                                                             $ sets f0 near 1.9 MHz at I0 = 4.5 uA with the preset load
 
 * stage 9
 xstarve_p9 top9    bias_p rail     rail    sg13_lv_pmos w=8u   l=1u    ad=2.72p  as=2.72p  pd=16.68u ps=16.68u $ sets the rising current, W/L 8 for rail headroom
@@ -108,7 +126,7 @@ xinvert_n9 tap9    tap8   bottom9  vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68p 
 xstarve_n9 bottom9 itune  vss      vss     sg13_lv_nmos w=1.5u l=3u    ad=0.51p  as=0.51p  pd=3.68u ps=3.68u  $ sets the falling current, W/L 0.5 as the diode
 xdummy9    tap9    vss    vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the clamp for equal load
 xpreset9   tap9    run    rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap at the rail until release
-xload9     tap9    vss    cap_cmim w=7.3u  l=7.3u                                                             $ sets f0 near 1.8 MHz at I0 = 4.7 uA with the preset load
+xload9     tap9    vss    cap_cmim w=8.4u  l=8.4u                                                             $ sets f0 near 1.9 MHz at I0 = 4.5 uA with the preset load
 
 * stage 10
 xstarve_p10 top10    bias_p rail     rail    sg13_lv_pmos w=8u   l=1u    ad=2.72p  as=2.72p  pd=16.68u ps=16.68u $ sets the rising current, W/L 8 for rail headroom
@@ -117,7 +135,7 @@ xinvert_n10 tap10    tap9   bottom10 vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68
 xstarve_n10 bottom10 itune  vss      vss     sg13_lv_nmos w=1.5u l=3u    ad=0.51p  as=0.51p  pd=3.68u ps=3.68u  $ sets the falling current, W/L 0.5 as the diode
 xclamp10    tap10    clamp  vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap low until release
 xdummy_p10 tap10   rail   rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the preset for equal load
-xload10     tap10    vss    cap_cmim w=7.3u  l=7.3u                                                             $ sets f0 near 1.8 MHz at I0 = 4.7 uA with the preset load
+xload10     tap10    vss    cap_cmim w=8.4u  l=8.4u                                                             $ sets f0 near 1.9 MHz at I0 = 4.5 uA with the preset load
 
 * stage 11
 xstarve_p11 top11    bias_p rail     rail    sg13_lv_pmos w=8u   l=1u    ad=2.72p  as=2.72p  pd=16.68u ps=16.68u $ sets the rising current, W/L 8 for rail headroom
@@ -126,7 +144,7 @@ xinvert_n11 tap11    tap10  bottom11 vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68
 xstarve_n11 bottom11 itune  vss      vss     sg13_lv_nmos w=1.5u l=3u    ad=0.51p  as=0.51p  pd=3.68u ps=3.68u  $ sets the falling current, W/L 0.5 as the diode
 xdummy11    tap11    vss    vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the clamp for equal load
 xpreset11  tap11   run    rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap at the rail until release
-xload11     tap11    vss    cap_cmim w=7.3u  l=7.3u                                                             $ sets f0 near 1.8 MHz at I0 = 4.7 uA with the preset load
+xload11     tap11    vss    cap_cmim w=8.4u  l=8.4u                                                             $ sets f0 near 1.9 MHz at I0 = 4.5 uA with the preset load
 
 * stage 12
 xstarve_p12 top12    bias_p rail     rail    sg13_lv_pmos w=8u   l=1u    ad=2.72p  as=2.72p  pd=16.68u ps=16.68u $ sets the rising current, W/L 8 for rail headroom
@@ -135,7 +153,7 @@ xinvert_n12 tap12    tap11  bottom12 vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68
 xstarve_n12 bottom12 itune  vss      vss     sg13_lv_nmos w=1.5u l=3u    ad=0.51p  as=0.51p  pd=3.68u ps=3.68u  $ sets the falling current, W/L 0.5 as the diode
 xclamp12    tap12    clamp  vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap low until release
 xdummy_p12 tap12   rail   rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the preset for equal load
-xload12     tap12    vss    cap_cmim w=7.3u  l=7.3u                                                             $ sets f0 near 1.8 MHz at I0 = 4.7 uA with the preset load
+xload12     tap12    vss    cap_cmim w=8.4u  l=8.4u                                                             $ sets f0 near 1.9 MHz at I0 = 4.5 uA with the preset load
 
 * stage 13
 xstarve_p13 top13    bias_p rail     rail    sg13_lv_pmos w=8u   l=1u    ad=2.72p  as=2.72p  pd=16.68u ps=16.68u $ sets the rising current, W/L 8 for rail headroom
@@ -144,7 +162,7 @@ xinvert_n13 tap13    tap12  bottom13 vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68
 xstarve_n13 bottom13 itune  vss      vss     sg13_lv_nmos w=1.5u l=3u    ad=0.51p  as=0.51p  pd=3.68u ps=3.68u  $ sets the falling current, W/L 0.5 as the diode
 xdummy13    tap13    vss    vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the clamp for equal load
 xpreset13  tap13   run    rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap at the rail until release
-xload13     tap13    vss    cap_cmim w=7.3u  l=7.3u                                                             $ sets f0 near 1.8 MHz at I0 = 4.7 uA with the preset load
+xload13     tap13    vss    cap_cmim w=8.4u  l=8.4u                                                             $ sets f0 near 1.9 MHz at I0 = 4.5 uA with the preset load
 
 * stage 14
 xstarve_p14 top14    bias_p rail     rail    sg13_lv_pmos w=8u   l=1u    ad=2.72p  as=2.72p  pd=16.68u ps=16.68u $ sets the rising current, W/L 8 for rail headroom
@@ -153,7 +171,7 @@ xinvert_n14 tap14    tap13  bottom14 vss     sg13_lv_nmos w=2u   l=0.5u  ad=0.68
 xstarve_n14 bottom14 itune  vss      vss     sg13_lv_nmos w=1.5u l=3u    ad=0.51p  as=0.51p  pd=3.68u ps=3.68u  $ sets the falling current, W/L 0.5 as the diode
 xclamp14    tap14    clamp  vss      vss     sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds the tap low until release
 xdummy_p14 tap14   rail   rail     rail    sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ off copy of the preset for equal load
-xload14     tap14    vss    cap_cmim w=7.3u  l=7.3u                                                             $ sets f0 near 1.8 MHz at I0 = 4.7 uA with the preset load
+xload14     tap14    vss    cap_cmim w=8.4u  l=8.4u                                                             $ sets f0 near 1.9 MHz at I0 = 4.5 uA with the preset load
 
 *------------------------------------------------------------------------------
 * Release of the single edge

@@ -39,8 +39,8 @@ xtail_diode tail_gate tail_gate vss       vss sg13_lv_nmos w=20.4u l=8.5u ad=6.9
 
 xtail_p  source_p tail_gate vss vss sg13_lv_nmos w=17u  l=8.5u ad=5.78p as=5.78p pd=34.68u ps=34.68u $ 5 uA, 145 um2 for the offset budget
 xtail_n  source_n tail_gate vss vss sg13_lv_nmos w=17u  l=8.5u ad=5.78p as=5.78p pd=34.68u ps=34.68u $ 5 uA, 145 um2 for the offset budget
-xsink_p  gate_p   tail_gate vss vss sg13_lv_nmos w=5.6u l=14u ad=1.904p as=1.904p pd=12.28u ps=12.28u $ 1 uA slews the mirror gate down
-xsink_n  gate_n   tail_gate vss vss sg13_lv_nmos w=5.6u l=14u ad=1.904p as=1.904p pd=12.28u ps=12.28u $ 1 uA slews the mirror gate down
+xsink_p  gate_p   tail_gate vss vss sg13_lv_nmos w=8.4u l=14u ad=2.856p as=2.856p pd=17.88u ps=17.88u $ 1.5 uA slews the mirror gate down
+xsink_n  gate_n   tail_gate vss vss sg13_lv_nmos w=8.4u l=14u ad=2.856p as=2.856p pd=17.88u ps=17.88u $ 1.5 uA slews the mirror gate down
 
 *------------------------------------------------------------------------------
 * Input pair and degeneration
@@ -48,7 +48,7 @@ xsink_n  gate_n   tail_gate vss vss sg13_lv_nmos w=5.6u l=14u ad=1.904p as=1.904
 
 xpair_p       drain_p  inp      source_p vss sg13_lv_nmos w=8u  l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ W/L 1 leaves drain headroom at fast_hot_low
 xpair_n       drain_n  inn      source_n vss sg13_lv_nmos w=8u  l=8u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ W/L 1 leaves drain headroom at fast_hot_low
-xdegeneration source_p source_n vss          rppd         w=1u  l=33u b=10                               $ sets m = 0.25 at typ, same rppd width as the bias resistor
+xdegeneration source_p source_n vss          rppd         w=1u  l=22u b=10                               $ sets m = 0.23 at typ and 0.30 at slow_cold
 
 *------------------------------------------------------------------------------
 * Drain mirrors
@@ -60,38 +60,38 @@ xdegeneration source_p source_n vss          rppd         w=1u  l=33u b=10      
 * drain current to one ring. Input and output are separate units of one
 * device, because the kit's PMOS current does not scale with width alone.
 
-xshift_p      drain_p      drain_p gate_p       vss sg13_lv_nmos w=18u  l=1u    ad=6.12p  as=6.12p  pd=36.68u ps=36.68u  $ W/L 18 at 1 uA, a 0.2 V shift
-xmirror_in_p1   mirror_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 1 of ten, 430 um2 in all for the offset budget
-xmirror_in_p2   mirror_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 2 of ten, 430 um2 in all for the offset budget
-xmirror_in_p3   mirror_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 3 of ten, 430 um2 in all for the offset budget
-xmirror_in_p4   mirror_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 4 of ten, 430 um2 in all for the offset budget
-xmirror_in_p5   mirror_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 5 of ten, 430 um2 in all for the offset budget
-xmirror_in_p6   mirror_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 6 of ten, 430 um2 in all for the offset budget
-xmirror_in_p7   mirror_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 7 of ten, 430 um2 in all for the offset budget
-xmirror_in_p8   mirror_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 8 of ten, 430 um2 in all for the offset budget
-xmirror_in_p9   mirror_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 9 of ten, 430 um2 in all for the offset budget
-xmirror_in_p10  mirror_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 10 of ten, 430 um2 in all for the offset budget
-xswitch_in_p  drain_p      en_b    mirror_p     vdd sg13_lv_pmos w=2u   l=0.5u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ switch only, long L for low leakage at fast_hot
-xmirror_out_p1  output_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 1 of three, 0.3 of the input
-xmirror_out_p2  output_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 2 of three, 0.3 of the input
-xmirror_out_p3  output_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 3 of three, 0.3 of the input
+xshift_p      drain_p      drain_p gate_p       vss sg13_lv_nmos w=13.5u l=3u   ad=4.59p  as=4.59p  pd=27.68u ps=27.68u  $ W/L 4.5 lifts the drain clear of the pair's triode edge at fast_hot_low
+xmirror_in_p1   mirror_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 1 of ten, 300 um2 in all for the offset budget
+xmirror_in_p2   mirror_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 2 of ten, 300 um2 in all for the offset budget
+xmirror_in_p3   mirror_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 3 of ten, 300 um2 in all for the offset budget
+xmirror_in_p4   mirror_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 4 of ten, 300 um2 in all for the offset budget
+xmirror_in_p5   mirror_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 5 of ten, 300 um2 in all for the offset budget
+xmirror_in_p6   mirror_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 6 of ten, 300 um2 in all for the offset budget
+xmirror_in_p7   mirror_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 7 of ten, 300 um2 in all for the offset budget
+xmirror_in_p8   mirror_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 8 of ten, 300 um2 in all for the offset budget
+xmirror_in_p9   mirror_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 9 of ten, 300 um2 in all for the offset budget
+xmirror_in_p10  mirror_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 10 of ten, 300 um2 in all for the offset budget
+xswitch_in_p  drain_p      en_b    mirror_p     vdd sg13_lv_pmos w=8u   l=0.5u  ad=2.72p  as=2.72p  pd=16.68u ps=16.68u  $ wide for a small drop, long L for low leakage at fast_hot
+xmirror_out_p1  output_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 1 of three, 0.3 of the input
+xmirror_out_p2  output_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 2 of three, 0.3 of the input
+xmirror_out_p3  output_p     gate_p  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 3 of three, 0.3 of the input
 xswitch_out_p iplus        en_b    output_p     vdd sg13_lv_pmos w=2u   l=0.5u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ switch only, long L for low leakage at fast_hot
 
-xshift_n      drain_n      drain_n gate_n       vss sg13_lv_nmos w=18u  l=1u    ad=6.12p  as=6.12p  pd=36.68u ps=36.68u  $ W/L 18 at 1 uA, a 0.2 V shift
-xmirror_in_n1   mirror_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 1 of ten, 430 um2 in all for the offset budget
-xmirror_in_n2   mirror_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 2 of ten, 430 um2 in all for the offset budget
-xmirror_in_n3   mirror_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 3 of ten, 430 um2 in all for the offset budget
-xmirror_in_n4   mirror_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 4 of ten, 430 um2 in all for the offset budget
-xmirror_in_n5   mirror_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 5 of ten, 430 um2 in all for the offset budget
-xmirror_in_n6   mirror_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 6 of ten, 430 um2 in all for the offset budget
-xmirror_in_n7   mirror_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 7 of ten, 430 um2 in all for the offset budget
-xmirror_in_n8   mirror_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 8 of ten, 430 um2 in all for the offset budget
-xmirror_in_n9   mirror_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 9 of ten, 430 um2 in all for the offset budget
-xmirror_in_n10  mirror_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 10 of ten, 430 um2 in all for the offset budget
-xswitch_in_n  drain_n      en_b    mirror_n     vdd sg13_lv_pmos w=2u   l=0.5u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ switch only, long L for low leakage at fast_hot
-xmirror_out_n1  output_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 1 of three, 0.3 of the input
-xmirror_out_n2  output_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 2 of three, 0.3 of the input
-xmirror_out_n3  output_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=8.6u  ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 3 of three, 0.3 of the input
+xshift_n      drain_n      drain_n gate_n       vss sg13_lv_nmos w=13.5u l=3u   ad=4.59p  as=4.59p  pd=27.68u ps=27.68u  $ W/L 4.5 lifts the drain clear of the pair's triode edge at fast_hot_low
+xmirror_in_n1   mirror_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 1 of ten, 300 um2 in all for the offset budget
+xmirror_in_n2   mirror_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 2 of ten, 300 um2 in all for the offset budget
+xmirror_in_n3   mirror_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 3 of ten, 300 um2 in all for the offset budget
+xmirror_in_n4   mirror_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 4 of ten, 300 um2 in all for the offset budget
+xmirror_in_n5   mirror_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 5 of ten, 300 um2 in all for the offset budget
+xmirror_in_n6   mirror_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 6 of ten, 300 um2 in all for the offset budget
+xmirror_in_n7   mirror_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 7 of ten, 300 um2 in all for the offset budget
+xmirror_in_n8   mirror_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 8 of ten, 300 um2 in all for the offset budget
+xmirror_in_n9   mirror_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 9 of ten, 300 um2 in all for the offset budget
+xmirror_in_n10  mirror_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 10 of ten, 300 um2 in all for the offset budget
+xswitch_in_n  drain_n      en_b    mirror_n     vdd sg13_lv_pmos w=8u   l=0.5u  ad=2.72p  as=2.72p  pd=16.68u ps=16.68u  $ wide for a small drop, long L for low leakage at fast_hot
+xmirror_out_n1  output_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 1 of three, 0.3 of the input
+xmirror_out_n2  output_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 2 of three, 0.3 of the input
+xmirror_out_n3  output_n     gate_n  vdd  vdd  sg13_lv_pmos w=5u   l=6u    ad=1.7p   as=1.7p   pd=10.68u ps=10.68u  $ unit 3 of three, 0.3 of the input
 xswitch_out_n iminus       en_b    output_n     vdd sg13_lv_pmos w=2u   l=0.5u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u   $ switch only, long L for low leakage at fast_hot
 
 *------------------------------------------------------------------------------

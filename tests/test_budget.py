@@ -37,6 +37,28 @@ def test_devices_of_one_subcircuit():
     assert unit.sigma_vt == pytest.approx(2.2e-3 / math.sqrt(43))
 
 
+COMPOSITE = """
+.subckt ring vdd rail vss en itune tap0 tap14
+xdiode1 itune itune diode1 vss sg13_lv_nmos w=1.5u l=3u m=6 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ row 1
+xdiode2 diode1 itune vss vss sg13_lv_nmos w=1.5u l=3u m=6 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ row 2
+xbias_p1 bias_p bias_p upper1 rail sg13_lv_pmos w=8u l=1u m=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ row 1
+xstarve_n0 bottom0 itune vss vss sg13_lv_nmos w=1.5u l=3u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+.ends ring
+"""
+
+
+def test_composite_rows_match_as_one_device():
+    units = budget.devices(COMPOSITE, "ring", "xdut.xcore.xringa")
+    assert [unit.units for unit in units] == [6, 6, 4, 1]
+    parts = {part.path: part for part in budget.composites(units)}
+    assert sorted(parts) == ["xdut.xcore.xringa.xbias_p", "xdut.xcore.xringa.xdiode"]
+    diode = parts["xdut.xcore.xringa.xdiode"]
+    # twelve units of 4.5 um2
+    assert diode.area == pytest.approx(54.0)
+    assert diode.sigma_vt == pytest.approx(3.9e-3 / math.sqrt(54.0))
+    assert parts["xdut.xcore.xringa.xbias_p"].area == pytest.approx(32.0)
+
+
 def test_missing_subcircuit_fails():
     with pytest.raises(MeasureError, match="no MOS devices"):
         budget.devices(NETLIST, "bias", "xdut.xbias")

@@ -29,37 +29,38 @@ device generators, and every bench of the sign-off simulates it extracted.
 
 The figures below are simulated with the bias, regulator and taps blocks as schematics and the core
 as drawn and extracted (capacitance only), unless a line says schematic. The sign-off rows come from
-`signoff run signoff/vco_adc.toml -j 3` (tuning, supply and offset), `signoff sim` of the
-stability, startup and powerdown benches and `signoff run signoff/core.toml -j 2`, all on the
-present circuit on this machine while the records below ran beside them; CI runs the whole
-sign-off. The following table gives each row's worst figure at each corner it is held at
-(worst of both common modes where it has two), with the limit and its status.
+`signoff sim signoff/vco_adc.toml BENCH --corner CORNER` of each bench at each of its corners and
+`signoff sim signoff/core.toml core --corner slow_cold`, all on the present circuit on this
+machine; CI runs the whole sign-off. The following table gives each row's worst figure at each
+corner it is held at (worst of both common modes where it has two), with the limit and its status.
 
 | Row | Limit | typ | slow_cold | fast_hot | fast_hot_low | Status |
 |---|---|---|---|---|---|---|
-| inl (% of span) | at most 0.5 | 0.497 | 0.171 | 0.266 | 0.543 | pending |
-| ring_fmin (MHz) | at least 0.5 | 1.400 | 0.549 | 2.608 | 2.519 | met |
-| ring_fmax (MHz) | at most 4 | 2.155 | 1.080 | 3.517 | 3.411 | met |
-| offset_nominal (% of span) | within 3 | -0.517 | -0.083 | 0.219 | -0.069 | met |
-| supply_shift (% of span) | at most 1 | 0.264 | 0.531 | 0.195 | | met |
-| offset (% of span, 30 samples) | \|mean\| + 3 sigma at most 3 | 3.17 (mean -0.11, sigma 1.02) | | | | pending |
-| stability (deg) | at least 45 | 77.9 | 77.0 | 85.1 | | met |
+| inl (% of span) | at most 0.5 | 0.146 | 0.174 | 0.189 | 0.203 | met |
+| ring_fmin (MHz) | at least 0.5 | 1.637 | 1.019 | 2.419 | 2.309 | met |
+| ring_fmax (MHz) | at most 4 | 2.537 | 1.786 | 3.403 | 3.293 | met |
+| offset_nominal (% of span) | within 3 | -0.112 | -0.089 | -0.182 | -0.161 | met |
+| supply_shift (% of span) | at most 1 | 0.224 | 0.286 | 0.239 | | met |
+| offset (% of span, 30 samples) | \|mean\| + 3 sigma at most 3 | 2.11 (mean -0.00, sigma 0.70) | | | | met |
+| stability (deg) | at least 45 | 77.2 | 77.8 | 83.6 | | met |
 | startup | 0.99 to 1.01 | 0.99999 to 1.00001, every corner | | | | met |
-| powerdown (uA) | at most 2 | | | 1.46 | | met |
-| core_fmin (MHz), core.toml | at least 0.5 | 1.401 | 0.549 | 2.609 | | met |
+| powerdown (uA) | at most 2 | | | 1.18 | | met |
+| core_fmin (MHz), core.toml | at least 0.5 | | 1.019 | | | met |
 | wakeup, function, function_typ, power | | convert bench, section 1.1 | | | | pending (CPU time) |
 | sndr, model_agreement, logic and flow rows | | not built | | | | pending |
 
-INL at fast_hot_low and vcm 0.83 V is a smooth compression of the tuning curve towards both full
-scales: the pair and the drain mirrors run short of headroom at 1.08 V and 105 C. At typ and vcm
-0.77 V (0.497%) the curve is straight but for its mid-scale point, which the two rings' pull on each
-other moves by about 0.5% of span (section 1.2). The stability row's three load points at slow_cold
-are 84.5 deg at +FS, 84.7 deg at -FS and 77.0 deg with the rings held during wake-up. Every mirror
-device keeps at least 79 mV above its saturation voltage at slow_cold at vcm 0.83 V and +FS and at
-vcm 0.77 V and -FS (`make margins`, schematic), and 67 mV at typ. At fast_hot and fast_hot_low the
-cascoded copy in the tail gate driver sits 17 and 24 mV inside triode; it sets both drains of its
-stage alike. The lowest source of the pair stays at least 282 mV above vss at every corner, and
-the drains at least 238 mV above the highest source.
+The modulation depth m of the tuning current is 0.23 at typ, 0.30 at slow_cold and 0.18 at fast_hot
+(DC sweeps of the schematic). The ring's diode, NMOS copy and PMOS diode are rows in series of the
+starving devices' own units, so each starving current follows the tuning current at every corner,
+and the ring's centre frequency spreads by a factor of about 2 from slow_cold to fast_hot. INL is
+largest at fast_hot_low and vcm 0.83 V, where the high-input pair device keeps 45 mV above its
+saturation voltage. The stability row's three load points at slow_cold are 89.2 deg at +FS, 89.3 deg at -FS and 77.8 deg
+with the rings held during wake-up. Every mirror device keeps at least 61 mV above its saturation
+voltage at slow_cold at vcm 0.83 V and +FS and at vcm 0.77 V and -FS (`make margins`, schematic),
+and 31 mV at typ. At fast_hot and fast_hot_low the cascoded copy in the tail gate driver sits 17
+and 24 mV inside triode; it sets both drains of its stage alike. The lowest source of the pair
+stays at least 291 mV above vss at every corner, and the drains at least 337 mV above the highest
+source.
 
 The planted faults: dead_startup is caught by the startup row, and missing_contact by LVS of the
 core.
@@ -68,25 +69,30 @@ core.
 
 The convert bench wakes the converter from power-down at +FS, counts eight clock samples there and
 eight at -FS, and measures the supply power over three clock periods at mid-scale (3.16 us). With
-the extracted core ngspice takes about 30 to 50 minutes of one core per simulated microsecond on this
+the extracted core ngspice takes about 25 to 50 minutes of one core per simulated microsecond on this
 machine while other runs load it, so the three corners of its rows do not fit the sign-off's CPU
 budget. The bench runs from records/vco_adc.toml with `make convert` at every corner or
 `make convert-typ`, outside CI, and its rows stay on the pending list with that reason. The kit's
 models stop the transient now and then, so the bench restarts from the last accepted point
 (measure/transient.py) and prints its restarts.
 
-The three corners of the present circuit were started together with the other records, on a machine
-loaded with about eleven simulations. The following table gives each run.
+The following table gives each run of the convert bench. The runs of the circuit before the present
+one are kept for comparison.
 
 | Run | Result |
 |---|---|
-| typ, `make convert` (signoff sim of records/vco_adc.toml) | ran through 3.16 us with 11 restarts in about 110 minutes; settle_us 0.431 (rail 0.398 us, tuning current 0.431 us), missed 0, span_lsb 3.95 (+2.20 counts over 10 samples at +FS, -1.75 over 8 at -FS), supply_uw 174.6 (124.6 uW from transistors plus the decimator's 50 uW budget) |
-| fast_hot, same run | had reached 2.16 us with 21 restarts after about 130 minutes; no figure yet |
-| slow_cold, same run | had run 130 minutes without a stop and without finishing its first segment; no figure yet |
+| typ, present circuit, `make convert-typ` | started before the CI run of the present commit; no figure when this table was written |
+| typ, circuit before the last trim of the V-to-I stages (mirror units of 5 by 8.6 um, 1 uA sinks, level shifts of 9 by 3 um) | ran through 3.16 us with 2 restarts in 83 minutes (80 minutes of user CPU); settle_us 0.744 (rail 0.396 us, tuning current 0.744 us), missed 0, span_lsb 4.95 (+2.70 counts over 10 samples at +FS, -2.25 over 8 at -FS), supply_uw 177.4 (127.4 uW from transistors plus the decimator's 50 uW budget) |
+| typ, first cut with the long ring diode (m of 0.20) | ran through with 11 restarts; settle_us 0.431, missed 0, span_lsb 3.95, supply_uw 174.6 |
 
-At typ the rows wakeup (and the stretch wakeup_fast), function and power are met, and function_typ
-misses its 4 LSB by 0.05 LSB: the modulation depth was cut to 0.20 at typ to keep the ring range at
-slow_cold, which leaves a span of about 4 counts.
+The slow_cold and fast_hot corners of the convert bench were not run on the present circuit. In
+their place a 1.6 us wake-up check of the analog path at +FS (clock held, core extracted, a scratch
+deck outside the project) gave a tuning-current wake-up of 0.74 us at slow_cold, 0.53 us at typ and
+0.38 us at fast_hot; the same check gave 1.06 us at slow_cold for the first cut's extracted core
+(doc/failures.rst).
+
+The -FS samples of the convert bench start 150 ns after the full-scale step, while the tuning
+current takes about 0.5 us to settle, so span_lsb reads somewhat low.
 
 ### 1.2 Records outside CI
 
@@ -95,17 +101,15 @@ the schematic of v2i and ring instead of the extracted core, the table says so.
 
 | Record | Run | Result |
 |---|---|---|
-| Mismatch at the extremes | `make mismatch`, 30 fixed seeds of the offset bench with long windows at slow_cold and fast_hot, schematic | slow_cold: \|mean\| + 3 sigma of 2.68% of span (mean 0.24%, sigma 0.81%), met; fast_hot: 2.12% over the first 28 of its 30 samples (mean 0.16%, sigma 0.66%), the last two still running when this table was written |
-| Ring coupling | `make coupling`, typ, schematic (ring load caps of 7.8 um, one trim before the present 7.3 um) | the rings locked while the input was held 2 mV from their offset point, so the lock range is at least 4.8 mV of input, against about 1 mV; slope 4.17 kHz per mV; listed as open |
-| Crossings | `make crossings`, schematic, at ss -40 C with bcs passives (1.08 V), ff 105 C 1.08 V with wcs passives, ss 105 C (1.08 V) and ff -40 C (1.32 V) | startup met (0.99993 to 1.00000); stability 73.1 to 91.5 deg; ring range 1.05 to 3.14 MHz; INL at most 0.45% but 0.539% of span at ff 105 C 1.08 V with wcs passives and vcm 0.83 V, as at fast_hot_low (listed); supply_shift at most 0.64%; power-down current 0.89, 0.10 and 0.47 uA, while the powerdown bench at ss -40 C with bcs passives did not finish within signoff's 30-minute limit (listed) |
-| Half step, tuning bench | typ, vcm 0.77 V, maximum step 1 ns (sign-off run) and 0.5 ns | INL 0.497 and 0.461% of span, fmin 1.3998 and 1.4003 MHz, fmax 2.1348 and 2.1364 MHz, offset_nominal -0.517 and -0.488% |
-| Offset budget | `make budget`, typ, schematic (doc/offset.rst) | sigma of 0.87% of span from the kit's coefficients, led by the rings' diodes (0.49%), starving NMOS (0.36%) and tails (0.33%) |
-| Saturation margins | `make margins`, every corner, schematic | least mirror margin 67 mV at typ, 79 mV at slow_cold, -17 mV at fast_hot and -24 mV at fast_hot_low (the tail driver's copy) |
+| Mismatch at the extremes | `make mismatch`, 30 fixed seeds of the offset bench with long windows at slow_cold and fast_hot, schematic | slow_cold: \|mean\| + 3 sigma of 2.95% of span (mean 0.33%, sigma 0.87%), within the 3% limit of the typ row but past the 2.4% target; fast_hot not run on the present circuit (listed); the circuit before the composite ring diodes gave 2.68% at slow_cold and 2.12% at fast_hot over 28 samples |
+| Ring coupling | `make coupling`, typ, schematic | the rings did not lock while the input was held 2 mV from their offset point; the pull gives a lock range of 0.071 mV of input, against about 1 mV; slope 5.16 kHz per mV |
+| Crossings | `make crossings`, schematic, at ss -40 C with bcs passives (1.08 V), ff 105 C 1.08 V with wcs passives, ss 105 C (1.08 V) and ff -40 C (1.32 V), on the circuit before the last trim of the V-to-I stages, stopped before its last benches | INL 0.135 to 0.273% of span, ring range 1.50 to 3.16 MHz, stability 71.8 to 98.0 deg at all four crossings; supply_shift 0.143 and 0.242% at the two crossings that finished; startup and powerdown not run; not rerun on the present circuit (listed) |
+| Half step, tuning bench | typ, vcm 0.77 V, maximum step 1 ns (sign-off run) and 0.5 ns, present circuit | INL 0.146 and 0.148% of span, fmin 1.6367 and 1.6378 MHz, fmax 2.5185 and 2.5217 MHz, offset_nominal -0.112 and -0.099% |
+| Offset budget | `make budget`, typ, schematic (doc/offset.rst) | sigma of 0.73% of span from the kit's coefficients, led by the ring diodes (0.38%), starving NMOS (0.29%) and mirror outputs (0.29%) |
+| Saturation margins | `make margins`, every corner, schematic | least mirror margin 31 mV at typ, 61 mV at slow_cold, -17 mV at fast_hot and -24 mV at fast_hot_low (the tail driver's copy); the pair keeps 45 mV at fast_hot_low |
 
 Every figure of the half-step record moved by less than a tenth of its limit, so the tuning bench
-keeps its 1 ns maximum step. An earlier record at a 1 ns step on a circuit with two thirds of the
-present tail-driver current moved INL by 0.24% of span, because the rings pulled each other at
-mid-scale, and that run is kept in doc/failures.rst.
+keeps its 1 ns maximum step.
 
 ### 1.3 Drawn core
 
@@ -113,9 +117,13 @@ layout/core.tcl draws the core in Magic from the kit's device generators and wri
 build/layout/core.gds (`make layout`). The four input-pair devices are split in halves in the order
 Ap Bn An Bp Bp An Bn Ap with a dummy at each end, the two degeneration resistors are interleaved bars
 with end dummies, and ring B is ring A mirrored about the core's axis, so every tap of ring B is
-routed as the same tap of ring A. signoff/core.toml finds no DRC error in the kit's KLayout deck and
-an LVS match, and its planted fault, one Via2 left out at a pair gate, is caught by LVS. The core
-measures 621.8 by 179.4 um (111,560 um2). doc/core_layout.png is drawn from the GDS by layout/plot.py (`make plot`).
+routed as the same tap of ring A. The units of each ring's diode, NMOS copy and PMOS diode are drawn
+one by one (a SPICE multiplier m becomes m devices, which LVS merges) and sit in the ring's rows
+beside its fifteen stage columns. signoff/core.toml finds no DRC error in the kit's KLayout deck and
+an LVS match (`signoff run signoff/core.toml --only drc,lvs` on the present layout), and its planted
+fault, one Via2 left out at a pair gate, is caught by LVS in CI. The core measures 979.4 by 181.3 um
+(177,600 um2), of which the composite units take the added length of each ring.
+doc/core_layout.png is drawn from the GDS by layout/plot.py (`make plot`).
 
 ## 2 Use
 
