@@ -6,56 +6,52 @@
 ==========
 
 The whole sign-off must fit 240 CPU-minutes with 20% in reserve, 192
-CPU-minutes. The CI run of commit 487c3a2 on a clean clone (`.ci/run`, both
-configurations) took 181 CPU-minutes of user time by `time`, 45.9 minutes of
-wall time, while about six other simulations ran on the same 8 cores.
+CPU-minutes. The CI run of commit 6416951 on a clean clone (`.ci/run`, both
+configurations) took 267.9 CPU-minutes of user time by `time` and 46.6 minutes
+of wall time on 8 cores, while one other simulation ran at low priority
+beside it. It exceeds the 192 CPU-minutes by 40% and the 240 CPU-minutes by
+12%.
 
 The following table gives each bench's time as `python3 -m measure.runtime`
-prints it in that run, the sum of the wall time of its runs, and the same
-figures scaled by 181/282 to the measured user time. The wall times read
-high because the machine ran about 14 processes on 8 cores.
+prints it in that run, the sum of the wall time of its runs. With at most
+eight runs on eight cores these are close to CPU time.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 10 25 25
+   :widths: 20 10 25
 
    * - Bench
      - Runs
      - Wall time of its runs (min)
-     - Scaled to CPU time (min)
    * - tuning
      - 8
-     - 107.7
-     - 69.1
+     - 90.7
    * - offset
      - 30
-     - 73.6
-     - 47.2
+     - 72.1
    * - supply
      - 3
-     - 49.1
-     - 31.5
+     - 51.6
    * - core (core.toml)
      - 6
-     - 39.4
-     - 25.3
+     - 40.0
    * - stability
      - 3
-     - 8.7
-     - 5.6
+     - 12.2
    * - startup
      - 3
-     - 2.3
-     - 1.5
+     - 1.8
    * - powerdown
      - 1
-     - 1.4
-     - 0.9
+     - 0.7
    * - total
      - 54
-     - 282.1
-     - 181
+     - 269.1
 
-The sign-off therefore stays within the 192 CPU-minutes that keep the
-reserve, by 6%. The convert bench is not part of it: at typ it took about 110
-minutes of one core on the same loaded machine.
+The CI run of commit 487c3a2 took 181 CPU-minutes. The rings now run at
+1.0 MHz or more at slow_cold, against 0.55 MHz then, so every bench simulates
+more ring edges, and the composite diodes add 176 devices to the extracted
+core. The tuning, offset and supply benches still use windows sized for the
+earlier 1.8 us period of the slowest ring; shorter windows are the first
+saving. The convert bench is not part of the sign-off: at typ it took 80
+CPU-minutes on the circuit before the last trim of the V-to-I stages.

@@ -43,17 +43,8 @@ TUNE = ("v(xdut.xcore.itune_a)", "v(xdut.xcore.tune_a)", "v(xdut.xcore.itune_b)"
 SENSE_OHMS = 10e3
 
 
-@dataclass
-class Device:
-    path: str
-    kind: str
-    width: float
-    length: float
-    units: int = 1
-
-    @property
-    def area(self):
-        return self.width * self.length * self.units * 1e12
+class Matched:
+    """Pelgrom sigmas of a device of `kind` and gate `area` (um2)."""
 
     @property
     def sigma_vt(self):
@@ -64,6 +55,19 @@ class Device:
     def sigma_beta(self):
         """Current-factor sigma as a fraction."""
         return A_BETA[self.kind] * 1e-2 / math.sqrt(self.area)
+
+
+@dataclass
+class Device(Matched):
+    path: str
+    kind: str
+    width: float
+    length: float
+    units: int = 1
+
+    @property
+    def area(self):
+        return self.width * self.length * self.units * 1e12
 
     @property
     def probe(self):
@@ -269,7 +273,7 @@ COMPOSITE = re.compile(r"\.(xdiode|xbias_n|xbias_p)\d+$")
 
 
 @dataclass
-class Composite:
+class Composite(Matched):
     """Rows in series of parallel units, matched as one device of their whole area."""
     path: str
     kind: str
@@ -278,14 +282,6 @@ class Composite:
     @property
     def area(self):
         return sum(unit.area for unit in self.units)
-
-    @property
-    def sigma_vt(self):
-        return A_VT[self.kind] * 1e-3 / math.sqrt(self.area)
-
-    @property
-    def sigma_beta(self):
-        return A_BETA[self.kind] * 1e-2 / math.sqrt(self.area)
 
 
 def composites(ring_devices):

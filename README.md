@@ -29,10 +29,10 @@ device generators, and every bench of the sign-off simulates it extracted.
 
 The figures below are simulated with the bias, regulator and taps blocks as schematics and the core
 as drawn and extracted (capacitance only), unless a line says schematic. The sign-off rows come from
-`signoff sim signoff/vco_adc.toml BENCH --corner CORNER` of each bench at each of its corners and
-`signoff sim signoff/core.toml core --corner slow_cold`, all on the present circuit on this
-machine; CI runs the whole sign-off. The following table gives each row's worst figure at each
-corner it is held at (worst of both common modes where it has two), with the limit and its status.
+the CI run of commit 6416951 on a clean clone (`.ci/run`, both configurations), which gave the same
+figures as the `signoff sim` runs of each bench on this machine where those finished. The following table gives
+each row's worst figure at each corner it is held at (worst of both common modes where it has two),
+with the limit and its status.
 
 | Row | Limit | typ | slow_cold | fast_hot | fast_hot_low | Status |
 |---|---|---|---|---|---|---|
@@ -40,12 +40,12 @@ corner it is held at (worst of both common modes where it has two), with the lim
 | ring_fmin (MHz) | at least 0.5 | 1.637 | 1.019 | 2.419 | 2.309 | met |
 | ring_fmax (MHz) | at most 4 | 2.537 | 1.786 | 3.403 | 3.293 | met |
 | offset_nominal (% of span) | within 3 | -0.112 | -0.089 | -0.182 | -0.161 | met |
-| supply_shift (% of span) | at most 1 | 0.224 | 0.286 | 0.239 | | met |
+| supply_shift (% of span) | at most 1 | 0.219 | 0.218 | 0.079 | | met |
 | offset (% of span, 30 samples) | \|mean\| + 3 sigma at most 3 | 2.11 (mean -0.00, sigma 0.70) | | | | met |
 | stability (deg) | at least 45 | 77.2 | 77.8 | 83.6 | | met |
 | startup | 0.99 to 1.01 | 0.99999 to 1.00001, every corner | | | | met |
 | powerdown (uA) | at most 2 | | | 1.18 | | met |
-| core_fmin (MHz), core.toml | at least 0.5 | | 1.019 | | | met |
+| core_fmin (MHz), core.toml | at least 0.5 | | 1.019 | | | met (worst of 6 runs) |
 | wakeup, function, function_typ, power | | convert bench, section 1.1 | | | | pending (CPU time) |
 | sndr, model_agreement, logic and flow rows | | not built | | | | pending |
 
@@ -81,7 +81,7 @@ one are kept for comparison.
 
 | Run | Result |
 |---|---|
-| typ, present circuit, `make convert-typ` | started before the CI run of the present commit; no figure when this table was written |
+| typ, present circuit, `make convert-typ` | started before the CI run of commit 6416951 and still running (past 2.2 us of 3.16 us) when this table was written; no figure |
 | typ, circuit before the last trim of the V-to-I stages (mirror units of 5 by 8.6 um, 1 uA sinks, level shifts of 9 by 3 um) | ran through 3.16 us with 2 restarts in 83 minutes (80 minutes of user CPU); settle_us 0.744 (rail 0.396 us, tuning current 0.744 us), missed 0, span_lsb 4.95 (+2.70 counts over 10 samples at +FS, -2.25 over 8 at -FS), supply_uw 177.4 (127.4 uW from transistors plus the decimator's 50 uW budget) |
 | typ, first cut with the long ring diode (m of 0.20) | ran through with 11 restarts; settle_us 0.431, missed 0, span_lsb 3.95, supply_uw 174.6 |
 
