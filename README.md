@@ -83,12 +83,12 @@ one are kept for comparison.
 |---|---|
 | typ, present circuit, `make convert-typ` | started before the CI run of commit 6416951 and still running (past 2.2 us of 3.16 us) when this table was written; no figure |
 | typ, circuit before the last trim of the V-to-I stages (mirror units of 5 by 8.6 um, 1 uA sinks, level shifts of 9 by 3 um) | ran through 3.16 us with 2 restarts in 83 minutes (80 minutes of user CPU); settle_us 0.744 (rail 0.396 us, tuning current 0.744 us), missed 0, span_lsb 4.95 (+2.70 counts over 10 samples at +FS, -2.25 over 8 at -FS), supply_uw 177.4 (127.4 uW from transistors plus the decimator's 50 uW budget) |
-| typ, first cut with the long ring diode (m of 0.20) | ran through with 11 restarts; settle_us 0.431, missed 0, span_lsb 3.95, supply_uw 174.6 |
+| typ, circuit with the long ring diode (m of 0.20) | ran through with 11 restarts; settle_us 0.431, missed 0, span_lsb 3.95, supply_uw 174.6 |
 
 The slow_cold and fast_hot corners of the convert bench were not run on the present circuit. In
 their place a 1.6 us wake-up check of the analog path at +FS (clock held, core extracted, a scratch
 deck outside the project) gave a tuning-current wake-up of 0.74 us at slow_cold, 0.53 us at typ and
-0.38 us at fast_hot; the same check gave 1.06 us at slow_cold for the first cut's extracted core
+0.38 us at fast_hot; the same check gave 1.06 us at slow_cold for the extracted core of the circuit with the long ring diode
 (doc/failures.rst).
 
 The -FS samples of the convert bench start 150 ns after the full-scale step, while the tuning
