@@ -208,6 +208,17 @@ def currents(output, count):
     return result
 
 
+def printed(output, names):
+    """Values that an ngspice log prints as `name = value`, each required."""
+    found = {}
+    for name in names:
+        match = re.search(re.escape(name) + r" = (\S+)", output)
+        if not match:
+            raise MeasureError(f"operating point printed no {name}")
+        found[name] = float(match[1])
+    return found
+
+
 def simulate(folder, name, text):
     """Run one deck with ngspice in the run folder; returns its output."""
     (folder / name).write_text(text)
@@ -338,13 +349,7 @@ def ring_gm_id(folder, header, cells):
         lines = preamble("ring gm/Id", header, cells, path, vid) + [
             ".control", "op", f"print {' '.join(TUNE + RING_NODES)}", ".endc", ".end"]
         output = simulate(folder, f"budget_ring_{vid:+.3f}.sp", "\n".join(lines) + "\n")
-        point = {}
-        for name in TUNE + RING_NODES:
-            match = re.search(re.escape(name) + r" = (\S+)", output)
-            if not match:
-                raise MeasureError(f"operating point printed no {name}")
-            point[name] = float(match[1])
-        points.append(point)
+        points.append(printed(output, TUNE + RING_NODES))
     before, after = points
     current = [(point[TUNE[0]] - point[TUNE[1]]) / SENSE_OHMS for point in points]
     relative = (current[1] - current[0]) / ((current[1] + current[0]) / 2)

@@ -20,7 +20,7 @@ import re
 from pathlib import Path
 
 from . import MeasureError
-from .budget import analog_path, devices, open_ring, preamble, run_main, signoff_inputs, simulate
+from .budget import analog_path, devices, open_ring, preamble, printed, run_main, signoff_inputs, simulate
 
 CASES = ((0.83, 0.2), (0.77, -0.2))
 MIRRORS = r"\.(xpair_[pn]|xtail_[pn]|xsink_[pn]|xref_copy\d+|xref_cas|xdrive|xmirror_(?:in|out)_[pn]\d+|xbias_n1)$"
@@ -40,12 +40,7 @@ def deck(header, cells, path, vcm, vid, probed):
 
 def parse(output, probed):
     """Node voltages and (vds, vdss) of each device from an ngspice log."""
-    nodes = {}
-    for name in NODES:
-        match = re.search(re.escape(name) + r" = (\S+)", output)
-        if not match:
-            raise MeasureError(f"operating point printed no {name}")
-        nodes[name] = float(match[1])
+    nodes = printed(output, NODES)
     values = {}
     for match in re.finditer(r"@n\.(\S+)\.nsg13_lv_\w+\[(vds|vdss)\] = (\S+)", output):
         values.setdefault(match[1], {})[match[2]] = float(match[3])
