@@ -252,7 +252,9 @@ simulations in ngspice at the corner named.
        fast_hot_low and the mirror inputs 61 mV at slow_cold (DC operating
        points of the schematic). The shorter units copy about 10% more
        current through their output conductance, so I0 is 5.0 uA and m 0.23
-       at typ.
+       at typ. A level shift of 3 by 1 um, tried first, shifted 60 mV more
+       than the 3 um long device and left the mirror inputs 3 mV above
+       saturation at slow_cold, so it was dropped.
 
 1.4 Tap detectors
 -----------------
