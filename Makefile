@@ -6,7 +6,7 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES := numpy scipy matplotlib pytest
 
-.PHONY: all deps build test signoff convert convert-typ budget margins check clean
+.PHONY: all deps build test signoff convert-late budget margins check clean
 
 all: build
 
@@ -45,14 +45,10 @@ signoff: build
 	    tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
 	done; exit $$status
 
-# The whole-converter transient, outside the sign-off because its three
-# corners do not fit the CPU budget. convert runs every corner of its rows,
-# convert-typ the typical corner alone.
-convert: build
-	signoff sim records/vco_adc.toml convert --out build/signoff/convert
-
-convert-typ: build
-	signoff sim records/vco_adc.toml convert --corner typ --out build/signoff/convert_typ
+# The whole-converter bench with every window opened twice as late, at the
+# slowest corner, about 100 CPU-minutes.
+convert-late: build
+	signoff sim records/vco_adc.toml convert --corner slow_cold --out build/signoff/convert_late
 
 # Saturation margins of the mirror devices at every corner.
 margins: build

@@ -3,62 +3,34 @@ convert bench: whole converter from power-down at +FS, then -FS and mid-scale
 * convert.sp  Whole-circuit conversion from power-down
 *==============================================================================
 
-.include spice/vco_adc.spice
-.include spice/core.spice
-
 * supply, reference and controls
+* Every enable and clock edge has a point at its middle. ngspice cuts its time
+* step at each point, so the step is short where the gates behind the edge
+* switch. Without it the step had grown back to 0.25 ns by mid-edge, and the
+* run stopped there at nearly every clock edge at fast_hot.
 vdd  vdd  0 {vdd}
 vref vref 0 {vref}
 
-ven  en   0 pwl(0 0 50n 0 51n {vdd})
-vclk clk  0 pulse(0 {vdd} 100n 1n 1n 49n 100n)
+ven  en   0 pwl(0 0 50n 0 50.5n {vdd/2} 51n {vdd})
+vclk clk  0 pwl(0 0 100n 0 100.5n {vdd/2} 101n {vdd} 150n {vdd} 150.5n {vdd/2} 151n 0 200n 0)
++ r=100n
 
 * input through the divider's 50 kOhm
-* +FS through the wake-up and eight samples, eight samples at -FS, then
-* three clock periods at mid-scale for the supply power
-vp   sp   0 pwl(0 {vcm+0.1} 1630n {vcm+0.1} 1631n {vcm-0.1} 2610n {vcm-0.1} 2611n {vcm})
-vn   sn   0 pwl(0 {vcm-0.1} 1630n {vcm-0.1} 1631n {vcm+0.1} 2610n {vcm+0.1} 2611n {vcm})
+* +FS until the slower ring at slow_cold (1.02 MHz) has run one whole period
+* and three stages after the wake-up limit, from 1.05 to 2.2 us, so that its
+* settled stage delays are known. -FS for the settling of a full-scale step
+* (0.8 us at slow_cold) and five samples, then mid-scale for 150 ns and three
+* clock periods of supply power.
+vp   sp   0 pwl(0 {vcm+0.1} 2200n {vcm+0.1} 2201n {vcm-0.1} 3610n {vcm-0.1} 3611n {vcm})
+vn   sn   0 pwl(0 {vcm-0.1} 2200n {vcm-0.1} 2201n {vcm+0.1} 3610n {vcm+0.1} 3611n {vcm})
 xrp  sp   vinp 0 rppd w=1u l=190u
 xrn  sn   vinn 0 rppd w=1u l=190u
 
-* converter
-xdut vdd 0 en clk vinp vinn vref xa0 xa1 xa2 xa3 xa4 xa5 xa6 xa7 xa8 xa9 xa10 xa11 xa12
-+ xa13 xa14 xb0 xb1 xb2 xb3 xb4 xb5 xb6 xb7 xb8 xb9 xb10 xb11 xb12 xb13 xb14 vdd_sw
-+ rst_n vco_adc
+* converter with the decimator's first gates
+.include benches/convert.inc
 
-* flags load the decimator's first gates
-xla0  la0  xa0  vdd_sw 0 sg13g2_inv_1
-xla1  la1  xa1  vdd_sw 0 sg13g2_inv_1
-xla2  la2  xa2  vdd_sw 0 sg13g2_inv_1
-xla3  la3  xa3  vdd_sw 0 sg13g2_inv_1
-xla4  la4  xa4  vdd_sw 0 sg13g2_inv_1
-xla5  la5  xa5  vdd_sw 0 sg13g2_inv_1
-xla6  la6  xa6  vdd_sw 0 sg13g2_inv_1
-xla7  la7  xa7  vdd_sw 0 sg13g2_inv_1
-xla8  la8  xa8  vdd_sw 0 sg13g2_inv_1
-xla9  la9  xa9  vdd_sw 0 sg13g2_inv_1
-xla10 la10 xa10 vdd_sw 0 sg13g2_inv_1
-xla11 la11 xa11 vdd_sw 0 sg13g2_inv_1
-xla12 la12 xa12 vdd_sw 0 sg13g2_inv_1
-xla13 la13 xa13 vdd_sw 0 sg13g2_inv_1
-xla14 la14 xa14 vdd_sw 0 sg13g2_inv_1
-xlb0  lb0  xb0  vdd_sw 0 sg13g2_inv_1
-xlb1  lb1  xb1  vdd_sw 0 sg13g2_inv_1
-xlb2  lb2  xb2  vdd_sw 0 sg13g2_inv_1
-xlb3  lb3  xb3  vdd_sw 0 sg13g2_inv_1
-xlb4  lb4  xb4  vdd_sw 0 sg13g2_inv_1
-xlb5  lb5  xb5  vdd_sw 0 sg13g2_inv_1
-xlb6  lb6  xb6  vdd_sw 0 sg13g2_inv_1
-xlb7  lb7  xb7  vdd_sw 0 sg13g2_inv_1
-xlb8  lb8  xb8  vdd_sw 0 sg13g2_inv_1
-xlb9  lb9  xb9  vdd_sw 0 sg13g2_inv_1
-xlb10 lb10 xb10 vdd_sw 0 sg13g2_inv_1
-xlb11 lb11 xb11 vdd_sw 0 sg13g2_inv_1
-xlb12 lb12 xb12 vdd_sw 0 sg13g2_inv_1
-xlb13 lb13 xb13 vdd_sw 0 sg13g2_inv_1
-xlb14 lb14 xb14 vdd_sw 0 sg13g2_inv_1
-
-.options method=gear reltol=1e-4
+* KLU: at -40 C Sparse 1.3's pivot order filled its factors, 1.5 s an iteration
+.options method=gear reltol=1e-4 klu
 
 .control
 set wr_singlescale
@@ -78,7 +50,7 @@ save v(vdd) i(vdd) v(en) v(clk) v(sp) v(sn) v(rst_n) v(xdut.rail) v(xdut.xcore.i
 * A 1 ns maximum step let one Newton step span a whole level-restore flip,
 * which stopped the run every 20 to 50 ns at typ. At 0.25 ns it took the
 * same number of iterations and did not stop in a 100 ns test.
-tran 0.5n 3160n 0 0.25n
+tran 0.5n 4160n 0 0.25n
 wrdata convert.txt v(vdd) i(vdd) v(en) v(clk) v(sp) v(sn) v(rst_n) v(xdut.rail)
 + v(xdut.xcore.itune_a) v(xdut.xcore.tune_a) v(xdut.xcore.itune_b)
 + v(xdut.xcore.tune_b) v(xdut.tapa0) v(xdut.tapa1) v(xdut.tapa2) v(xdut.tapa3)

@@ -16,7 +16,7 @@ import numpy as np
 from . import MeasureError
 from .figures import average_power, inl_endpoint, phase_margin, settle_time
 from .flags import clock_edges, missed, sample
-from .ring import STAGES, crossings, frequency, transitions
+from .ring import STAGES, crossings, differential_settle, frequency, transitions
 from .wave import read
 
 RAIL = 0.85
@@ -31,6 +31,15 @@ SENSE_OHMS = 10e3
 LOADS = ("plus", "minus", "held")
 DECIMATOR_BUDGET_UW = 50.0
 VDD_RANGE = (1.0799, 1.3201)
+
+# convert bench
+# The counts at -FS open after the settling of a full-scale step measured at
+# slow_cold, and the rings' settled stage delays are read from the wake-up
+# limit to the end of the +FS plateau.
+STAGE_SPAN = 3
+STEP_SETTLE = 0.8e-6
+POWER_SETTLE = 150e-9
+FEW_SAMPLES = 5
 
 # register input lags the tap by its inverter and level shifter
 DETECT_LATENCY = 3e-9
@@ -161,7 +170,8 @@ def supply(folder):
     report("shift_pct", worst)
 
 
-def convert(folder):
+def convert(folder, later=1):
+    """Figures of the whole-converter record; later > 1 opens every window that much later."""
     table = read(folder / "convert.txt")
     time = table.x
     vdd = float(np.median(table["v(vdd)"]))
@@ -169,23 +179,25 @@ def convert(folder):
     steps = plateaus(table)
     if [vid for _, _, vid in steps] != [200.0, -200.0, 0.0]:
         raise MeasureError("convert bench needs +FS, -FS and mid-scale plateaus")
-
-    # wake-up of rail and differential tuning current, at +FS
-    # The settled values are the means over the last part of the +FS
-    # plateau, after the wake-up row's limit.
-    woken = start + WAKE_LIMIT
-    if steps[0][1] - SETTLED_SPAN < woken:
+    woken = start + later * WAKE_LIMIT
+    high_end = steps[0][1]
+    if high_end - SETTLED_SPAN < woken:
         raise MeasureError("the +FS plateau ends too soon after the wake-up limit")
-    settled = (time >= steps[0][1] - SETTLED_SPAN) & (time <= steps[0][1])
+
+    # wake-up of rail, sensed differential current and ring frequencies at +FS
+    settled = (time >= high_end - SETTLED_SPAN) & (time <= high_end)
     rail = table["v(xdut.rail)"]
     tune_a = table["v(xdut.xcore.itune_a)"] - table["v(xdut.xcore.tune_a)"]
     tune_b = table["v(xdut.xcore.itune_b)"] - table["v(xdut.xcore.tune_b)"]
     difference = (tune_a - tune_b) / SENSE_OHMS
-    before = time <= steps[0][1]
+    before = time <= high_end
     rail_time = settle_time(time[before], rail[before], start, float(rail[settled].mean()))
     tune_time = settle_time(time[before], difference[before], start, float(difference[settled].mean()))
-    note(f"rail within 1% after {rail_time * 1e6:.3f} us, tuning current after {tune_time * 1e6:.3f} us")
-    report("settle_us", 1e6 * max(rail_time, tune_time))
+    events = {ring: ring_events(table, ring, start) for ring in "ab"}
+    ring_time = differential_settle(events["a"], events["b"], start, (woken, high_end), STAGE_SPAN)
+    note(f"within 1% of settled after: rail {rail_time * 1e6:.3f} us, sensed current {tune_time * 1e6:.3f} us, "
+         f"ring frequency {ring_time * 1e6:.3f} us")
+    report("settle_us", 1e6 * max(rail_time, tune_time, ring_time))
 
     # flags per sample and lost transitions
     # The first clock edge after the reset release compares against cleared
@@ -202,16 +214,14 @@ def convert(folder):
              for ring in "ab"}
     taps = {ring: [crossings(time, table[name], THRESHOLD, HYSTERESIS)[0] for name in tap_names(ring)]
             for ring in "ab"}
-    for ring in "ab":
-        ring_events(table, ring, edges[0])
     lost, means = 0, []
-    for begin, stop, vid in steps[:2]:
-        inside = np.nonzero((edges >= begin + SETTLE) & (edges <= stop))[0]
+    for begin, stop, vid in ((woken, high_end, 200.0), (steps[1][0] + later * STEP_SETTLE, steps[1][1], -200.0)):
+        inside = np.nonzero((edges >= begin) & (edges <= stop))[0]
         if inside.size < 2:
             raise MeasureError(f"no samples at {vid:+.0f} mV")
         first, last = int(inside[0]) + 1, int(inside[-1])
-        if last - first < 7:
-            raise MeasureError(f"fewer than eight samples at {vid:+.0f} mV")
+        if last - first + 1 < FEW_SAMPLES:
+            raise MeasureError(f"fewer than {FEW_SAMPLES} samples at {vid:+.0f} mV")
         for ring in "ab":
             lost += missed(flags[ring], taps[ring], edges, first, last, DETECT_LATENCY, DETECT_GUARD)
         counts = flags["a"][first:last + 1].sum(axis=1) - flags["b"][first:last + 1].sum(axis=1)
@@ -222,10 +232,15 @@ def convert(folder):
 
     # mid-scale power over whole clock periods
     begin, stop, _ = steps[2]
-    converter = 1e6 * average_power(time, -table["i(vdd)"], table["v(vdd)"], edges, begin + SETTLE, stop)
+    converter = 1e6 * average_power(time, -table["i(vdd)"], table["v(vdd)"], edges, begin + later * POWER_SETTLE,
+                                    stop)
     note(f"converter {converter:.2f} uW from transistors; decimator {DECIMATOR_BUDGET_UW:.0f} uW "
          "is its budget, added until its routed netlist exists")
     report("supply_uw", converter + DECIMATOR_BUDGET_UW)
+
+
+def convert_late(folder):
+    convert(folder, later=2)
 
 
 def stability(folder):
@@ -246,7 +261,8 @@ def stability(folder):
     report("phase_margin_deg", min(margins))
 
 
-BENCHES = {"stability": stability, "convert": convert, "tuning": tuning, "offset": offset, "supply": supply}
+BENCHES = {"stability": stability, "convert": convert, "convert_late": convert_late, "tuning": tuning,
+           "offset": offset, "supply": supply}
 
 
 def main(argv):

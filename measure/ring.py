@@ -105,3 +105,60 @@ def _window(events, start, stop):
     if stop is not None:
         events = events[events <= stop]
     return events
+
+
+def stage_frequency(events, start, stop, span):
+    """Ring frequency at each run of span transitions, as (times, hertz).
+
+    Stage delays differ a little, so each run is compared with the mean of the
+    runs that start at the same tap and edge inside the settled window [start,
+    stop], and scaled by the ring's whole-period frequency there. A run is
+    dated at its middle.
+    """
+    events = np.asarray(events, dtype=float)
+    if not 0 < span < PER_PERIOD:
+        raise MeasureError(f"a run spans 1 to {PER_PERIOD - 1} transitions, not {span}")
+    settled = frequency(events, start, stop)
+    lengths = events[span:] - events[:-span]
+    middles = 0.5 * (events[span:] + events[:-span])
+    position = np.arange(lengths.size) % PER_PERIOD
+    inside = (events[:-span] >= start) & (events[span:] <= stop)
+    reference = np.zeros(PER_PERIOD)
+    for k in range(PER_PERIOD):
+        chosen = inside & (position == k)
+        if not chosen.any():
+            raise MeasureError("the settled window does not hold every tap and edge once")
+        reference[k] = lengths[chosen].mean()
+    return middles, settled * reference[position] / lengths
+
+
+def differential_settle(events_a, events_b, start, settled, span, tolerance=0.01):
+    """Time from start until ring A less ring B stays within tolerance of its settled value.
+
+    settled is the window (begin, end) in which both rings run settled. The
+    differential frequency exists only once both rings run, so the answer is
+    never earlier than the first run of each ring.
+    """
+    events_a = np.asarray(events_a, dtype=float)
+    events_b = np.asarray(events_b, dtype=float)
+    events_a, events_b = events_a[events_a <= settled[1]], events_b[events_b <= settled[1]]
+    times_a, hertz_a = stage_frequency(events_a, *settled, span)
+    times_b, hertz_b = stage_frequency(events_b, *settled, span)
+    final = frequency(events_a, *settled) - frequency(events_b, *settled)
+    if final == 0:
+        raise MeasureError("the rings run at one frequency, a relative band is undefined")
+    first = max(times_a[0], times_b[0])
+    last = min(times_a[-1], times_b[-1])
+    grid = np.union1d(times_a, times_b)
+    grid = grid[(grid >= first) & (grid <= last)]
+    difference = np.interp(grid, times_a, hertz_a) - np.interp(grid, times_b, hertz_b)
+    outside = np.nonzero(np.abs(difference - final) > tolerance * abs(final))[0]
+    if outside.size and outside[-1] == grid.size - 1:
+        raise MeasureError("the differential frequency is outside its band at the end of the window")
+    if not outside.size:
+        return max(first - start, 0.0)
+    k = outside[-1]
+    edge = final + np.sign(difference[k] - final) * tolerance * abs(final)
+    slope = difference[k + 1] - difference[k]
+    fraction = 0.0 if slope == 0 else (edge - difference[k]) / slope
+    return max(grid[k] + fraction * (grid[k + 1] - grid[k]) - start, first - start)

@@ -13,12 +13,19 @@ stop the run is restarted with a finer maximum step for a few nanoseconds,
 then once more at its own step. A restart that stops again within its finer
 steps fails the run, and so does a count of restarts above MOST_RESTARTS.
 
-Run as `python3 -m measure.transient DECK TABLE`, with $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST naming the models and the cells, in $SIGNOFF_DIR.
+A segment keeps every node of every accepted point in memory, so segments are
+cut at a bounded length and the next one starts from the last point as after a
+stop. Nodes that a voltage source of the deck drives get no .ic, because KLU
+cannot add an element to such a node.
+
+Run as `python3 -m measure.transient DECK TABLE [SEGMENT]`, with
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST naming the models and the cells, in
+$SIGNOFF_DIR.
 """
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -32,6 +39,7 @@ FINE_STEP = 10e-12
 FINE_SPAN = 2e-9
 MOST_RESTARTS = 30
 END_TOLERANCE = 1e-12
+SEGMENT = 700e-9
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.I)
@@ -94,13 +102,26 @@ def pulse_points(arguments, stop):
     return points
 
 
-def pwl_points(arguments):
+def pwl_points(arguments, repeat=None, stop=0.0):
+    """PWL points, with the part from time repeat on repeated up to stop."""
     if len(arguments) % 2 or not arguments:
         raise MeasureError("pwl needs pairs of time and value")
     points = [(number(arguments[k]), _value(arguments[k + 1])) for k in range(0, len(arguments), 2)]
     times = [time for time, _ in points]
     if any(later < earlier for earlier, later in zip(times, times[1:])):
         raise MeasureError("pwl times must not fall")
+    if repeat is None:
+        return points
+    cycle = [(time, value) for time, value in points if time >= repeat]
+    if not cycle or cycle[0][0] != repeat or cycle[0][1] != points[-1][1]:
+        raise MeasureError("a repeated pwl needs a point at its repeat time with the value of its last point")
+    period = points[-1][0] - repeat
+    if period <= 0:
+        raise MeasureError("a repeated pwl needs points after its repeat time")
+    end = points[-1][0]
+    while end < stop:
+        points += [(end + time - repeat, value) for time, value in cycle[1:]]
+        end += period
     return points
 
 
@@ -118,7 +139,8 @@ def shifted(points, start):
     return [(0.0, _between(value_a, value_b, fraction))] + [(time, f"{{{value}}}") for time, value in after]
 
 
-SOURCE = re.compile(r"^(v\w*)\s+(\S+)\s+(\S+)\s+(pwl|pulse)\s*\((.*)\)\s*$", re.I)
+SOURCE = re.compile(r"^(v\w*)\s+(\S+)\s+(\S+)\s+(pwl|pulse)\s*\((.*)\)\s*(?:r\s*=\s*(\S+))?\s*$", re.I)
+VOLTAGE_SOURCE = re.compile(r"^v\w*\s+(\S+)\s+(\S+)", re.I)
 
 
 def shift_sources(lines, start, stop):
@@ -131,9 +153,14 @@ def shift_sources(lines, start, stop):
                 raise MeasureError(f"cannot shift this source in time: {line}")
             result.append(line)
             continue
-        name, plus, minus, kind, body = match.groups()
+        name, plus, minus, kind, body, repeat = match.groups()
         arguments = body.replace(",", " ").split()
-        points = pulse_points(arguments, stop) if kind.lower() == "pulse" else pwl_points(arguments)
+        if kind.lower() == "pulse":
+            if repeat is not None:
+                raise MeasureError(f"a pulse takes no repeat: {line}")
+            points = pulse_points(arguments, stop)
+        else:
+            points = pwl_points(arguments, None if repeat is None else number(repeat), stop)
         text = " ".join(f"{time:.12g} {value}" for time, value in shifted(points, start))
         result.append(f"{name} {plus} {minus} pwl({text})")
     return result
@@ -186,12 +213,28 @@ def read_raw(path):
     return Raw(names, data)
 
 
-def initial_conditions(raw, row=-1):
-    """.ic lines holding every circuit node at its voltage in one row."""
+def driven_nodes(lines):
+    """Nodes of the deck's top level that a voltage source drives."""
+    nodes, depth = set(), 0
+    for line in lines:
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        elif depth == 0:
+            match = VOLTAGE_SOURCE.match(line)
+            if match:
+                nodes.update(node.lower() for node in match.groups())
+    return nodes - {"0", "gnd"}
+
+
+def initial_conditions(raw, row=-1, driven=frozenset()):
+    """.ic lines holding every circuit node but the driven ones at its voltage in one row."""
     lines = []
     for index, name in enumerate(raw.names):
         match = re.fullmatch(r"v\((.+)\)", name, re.I)
-        if not match or "#" in name:
+        if not match or "#" in name or match[1].lower() in driven:
             continue
         value = raw.data[row, index]
         if not np.isfinite(value):
@@ -278,15 +321,16 @@ def run_segment(folder, index, text):
     return raw, bool(STOPPED.search(text_log))
 
 
-def run(deck, table, folder, header, netlist):
-    """Run the deck's transient in segments; returns the restart times."""
+def run(deck, table, folder, header, netlist, segment=SEGMENT):
+    """Run the deck's transient in segments; returns the restart times and the segment count."""
     plan_ = plan(Path(deck).read_text())
+    driven = driven_nodes(plan_.circuit)
     folder = Path(folder)
     pieces, restarts = [], []
     start, conditions, fine_until, index = 0.0, [], 0.0, 0
     while True:
         fine = start < fine_until
-        stop = min(fine_until, plan_.stop) if fine else plan_.stop
+        stop = min(fine_until if fine else start + segment, plan_.stop)
         maximum = FINE_STEP if fine else plan_.maximum
         text = deck_text(plan_, header, netlist, start, stop, maximum, conditions)
         raw, stopped = run_segment(folder, index, text)
@@ -298,7 +342,7 @@ def run(deck, table, folder, header, netlist):
         if reached >= stop - END_TOLERANCE and not stopped:
             if stop >= plan_.stop - END_TOLERANCE:
                 break
-            start, conditions, fine_until = reached, initial_conditions(raw), 0.0
+            start, conditions, fine_until = reached, initial_conditions(raw, driven=driven), 0.0
             continue
         if not stopped:
             raise MeasureError(f"segment {index - 1} ended at {reached * 1e9:.3f} ns without a stop message")
@@ -309,16 +353,16 @@ def run(deck, table, folder, header, netlist):
         if reached <= start:
             raise MeasureError(f"segment from {start * 1e9:.3f} ns stopped without an accepted point")
         restarts.append(reached)
-        start, conditions, fine_until = reached, initial_conditions(raw), reached + FINE_SPAN
+        start, conditions, fine_until = reached, initial_conditions(raw, driven=driven), reached + FINE_SPAN
     data = np.concatenate(pieces)
     header_line = " ".join(["time"] + plan_.vectors)
     np.savetxt(table, data, fmt="%.9e", header=header_line, comments="")
-    return restarts
+    return restarts, index
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m measure.transient DECK TABLE", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: python3 -m measure.transient DECK TABLE [SEGMENT]", file=sys.stderr)
         return 2
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -327,13 +371,18 @@ def main(argv):
         print(f"measure.transient: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        restarts = run(argv[1], folder / argv[2], folder, header, netlist)
+        segment = number(argv[3]) if len(argv) == 4 else SEGMENT
+        restarts, segments = run(argv[1], folder / argv[2], folder, header, netlist, segment)
     except (MeasureError, OSError) as error:
         print(f"measure.transient: {error}", file=sys.stderr)
         return 1
     for moment in restarts:
         print(f"# restarted from {moment * 1e9:.3f} ns, {FINE_STEP * 1e12:.0f} ps steps for {FINE_SPAN * 1e9:.0f} ns")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"restarts = {len(restarts)}")
+    print(f"segments = {segments}")
+    print(f"cpu_minutes = {usage.ru_utime / 60:.2f}")
+    print(f"peak_memory_mb = {usage.ru_maxrss / 1024:.0f}")
     return 0
 
 

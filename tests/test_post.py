@@ -126,11 +126,12 @@ ENABLE = 200e-9
 RELEASE = 960e-9
 
 
-SCHEDULE = [(0.0, 200.0), (2.5e-6, -200.0), (3.9e-6, 0.0)]
+SCHEDULE = [(0.0, 200.0), (2.4e-6, -200.0), (3.8e-6, 0.0)]
 
 
-def convert_record(tmp_path, drop=None, rail_tau=0.1e-6, tune_tau=0.15e-6, enable=ENABLE, clock_start=250e-9,
-                   schedule=SCHEDULE, stop=5.2e-6, release=RELEASE):
+def convert_record(tmp_path, drop=None, rail_tau=0.1e-6, tune_tau=0.15e-6, ring_tau=0.1e-6, enable=ENABLE,
+                   clock_start=250e-9, schedule=SCHEDULE, stop=4.4e-6, release=RELEASE):
+    """A whole-converter record whose rings start 0.3 us after enable, 20% fast, settling with ring_tau."""
     step = 1e-9
     time = np.arange(0, stop, step)
     starts = np.array([start for start, _ in schedule])
@@ -156,8 +157,10 @@ def convert_record(tmp_path, drop=None, rail_tau=0.1e-6, tune_tau=0.15e-6, enabl
                0.5 + 1e4 * current * (1 + x / 3), np.full_like(time, 0.5),
                0.5 + 1e4 * current * (1 - x / 3), np.full_like(time, 0.5)]
     flag_columns = []
+    ring_start = enable + 0.3e-6
     for ring, law in (("a", ring_a), ("b", ring_b)):
-        events, taps = events_of(lambda t: law(vid_at(t)), enable + 0.3e-6, time[-1])
+        events, taps = events_of(lambda t: law(vid_at(t)) * (1 + 0.2 * np.exp(-(t - ring_start) / ring_tau)),
+                                 ring_start, time[-1])
         columns += tap_waves(time, events, taps, ramp=10e-9, level=RAIL)
         names += [f"v(xdut.tap{ring}{k})" for k in range(15)]
         for tap in range(15):
@@ -167,7 +170,7 @@ def convert_record(tmp_path, drop=None, rail_tau=0.1e-6, tune_tau=0.15e-6, enabl
                 if ((arrived > edges[n - 1]) & (arrived <= edges[n])).sum() % 2:
                     flag[(time >= edges[n] + 1e-9) & (time < edges[n] + PERIOD)] = VDD
             if drop == (ring, tap):
-                flag[(time > 1.6e-6) & (time < 2.3e-6)] = 0.0
+                flag[(time > 1.63e-6) & (time < 2.33e-6)] = 0.0
             flag[time < release] = 0.0
             flag_columns.append(flag)
     names += [f"v(x{ring}{k})" for ring in "ab" for k in range(15)]
@@ -177,6 +180,7 @@ def convert_record(tmp_path, drop=None, rail_tau=0.1e-6, tune_tau=0.15e-6, enabl
 
 def test_convert_figures(tmp_path, capsys):
     found = figures(capsys, "convert", convert_record(tmp_path))
+    # tuning current is latest: 0.15 us * ln 100 against 0.3 us + 0.1 us * ln 20 for the rings
     assert found["settle_us"] == pytest.approx(0.15 * np.log(100), rel=1e-2)
     assert found["missed"] == 0
     expected = 30 * ((ring_a(200) - ring_b(200)) - (ring_a(-200) - ring_b(-200))) / 10e6
@@ -189,15 +193,32 @@ def test_convert_deck_timeline_gives_its_samples(tmp_path, capsys, release):
     """The deck's own input steps, clock and length, with an early and a late reset release."""
     plan = transient.plan((ROOT / "benches" / "convert.sp").read_text())
     sources = {line.split()[0].lower(): line for line in plan.circuit if line.lower().startswith("v")}
-    steps = transient.pwl_points(sources["vp"][sources["vp"].index("(") + 1:-1].split())
+
+    def points(name):
+        line = sources[name]
+        return transient.pwl_points(line[line.index("(") + 1:line.index(")")].split())
+
+    steps = points("vp")
     schedule = [(0.0, 200.0), (steps[2][0], -200.0), (steps[4][0], 0.0)]
-    enable = transient.pwl_points(sources["ven"][sources["ven"].index("(") + 1:-1].split())[1][0]
-    clock = sources["vclk"][sources["vclk"].index("(") + 1:-1].split()
-    assert transient.number(clock[6]) == pytest.approx(PERIOD)
-    folder = convert_record(tmp_path, enable=enable, clock_start=transient.number(clock[2]) + 0.5e-9,
+    enable = points("ven")[1][0]
+    clock = points("vclk")
+    assert sources["vclk"].endswith("r=100n") and clock[-1][0] - clock[1][0] == pytest.approx(PERIOD)
+    folder = convert_record(tmp_path, enable=enable, clock_start=clock[1][0] + 0.5e-9,
                             schedule=schedule, stop=plan.stop, release=enable + release)
     found = figures(capsys, "convert", folder)
     assert found["missed"] == 0 and found["span_lsb"] > 4
+
+
+def test_convert_rings_later_than_current(tmp_path, capsys):
+    found = figures(capsys, "convert", convert_record(tmp_path, tune_tau=0.05e-6, ring_tau=0.2e-6))
+    assert found["settle_us"] == pytest.approx(0.3 + 0.2 * np.log(20), abs=0.04)
+
+
+def test_convert_ring_unsettled_at_the_limit_reads_late(tmp_path, capsys):
+    # the settled stage delays are read after the limit, here still 2.7% fast,
+    # so the figure may read later than 1.35 us but never earlier
+    found = figures(capsys, "convert", convert_record(tmp_path, tune_tau=0.05e-6, ring_tau=0.35e-6))
+    assert found["settle_us"] > 0.3 + 0.35 * np.log(20) - 0.06
 
 
 def test_convert_rail_slower_than_current(tmp_path, capsys):

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.ring import crossings, frequency, phase, transitions
-from ringwave import RAIL, tap_waves, transition_times
+from measure.ring import crossings, differential_settle, frequency, phase, stage_frequency, transitions
+from ringwave import RAIL, events_of, tap_waves, transition_times
 
 TIME = np.linspace(0, 3e-6, 60001)
 
@@ -76,3 +76,57 @@ def test_phase_counts_transitions():
     assert counted == pytest.approx(1e-6 / stage_delay, rel=1e-6)
     with pytest.raises(MeasureError, match="outside"):
         phase(events, 2.95e-6)
+
+
+# -----------------------------------------------------------------------------
+# Settling from stage delays
+# -----------------------------------------------------------------------------
+
+SKEW = np.random.default_rng(3).normal(0, 3e-9, 15)
+
+
+def waking(final, tau, start=0.3e-6, stop=4e-6, excess=0.2):
+    """Events of a ring that starts at start, fast by excess, and settles with tau."""
+    times, taps = events_of(lambda t: final * (1 + excess * np.exp(-(t - start) / tau)), start, stop)
+    return times + SKEW[taps]
+
+
+def test_stage_frequency_of_a_settled_ring_with_mismatched_stages():
+    events = waking(1.5e6, 1e-9)
+    times, hertz = stage_frequency(events, 1e-6, 3.9e-6, 5)
+    late = times > 0.5e-6
+    assert np.allclose(hertz[late], 1.5e6, rtol=2e-4)
+
+
+@pytest.mark.parametrize("tau_a, tau_b", [(0.1e-6, 0.1e-6), (0.2e-6, 0.05e-6), (0.05e-6, 0.2e-6)])
+def test_differential_settle_known(tau_a, tau_b):
+    # both rings fast by 20% decaying: the difference 1.7 - 1.0 MHz is within
+    # 1% once the slower decay has fallen to a few percent
+    events_a, events_b = waking(1.7e6, tau_a), waking(1.0e6, tau_b)
+    found = differential_settle(events_a, events_b, 0.1e-6, (2.4e-6, 3.9e-6), 5)
+    grid = np.linspace(0.3e-6, 3e-6, 270001)
+    error = (1.7e6 * 0.2 * np.exp(-(grid - 0.3e-6) / tau_a) - 1.0e6 * 0.2 * np.exp(-(grid - 0.3e-6) / tau_b)) / 0.7e6
+    expected = grid[np.nonzero(np.abs(error) > 0.01)[0][-1]] - 0.1e-6
+    assert found == pytest.approx(expected, abs=40e-9)
+
+
+def test_differential_settle_reads_a_later_ring_later():
+    early = differential_settle(waking(1.7e6, 0.1e-6), waking(1.0e6, 0.1e-6), 0.1e-6, (2.4e-6, 3.9e-6), 5)
+    late = differential_settle(waking(1.7e6, 0.1e-6), waking(1.0e6, 0.1e-6, start=0.8e-6), 0.1e-6,
+                               (2.4e-6, 3.9e-6), 5)
+    assert late > early + 0.4e-6
+
+
+def test_differential_settle_outside_band_at_the_end_fails():
+    with pytest.raises(MeasureError, match="outside its band"):
+        differential_settle(waking(1.7e6, 2e-6), waking(1.0e6, 0.1e-6), 0.1e-6, (2.4e-6, 3.9e-6), 5)
+
+
+def test_settled_window_shorter_than_a_period_fails():
+    with pytest.raises(MeasureError):
+        differential_settle(waking(1.7e6, 0.1e-6), waking(1.0e6, 0.1e-6), 0.1e-6, (3.2e-6, 3.9e-6), 5)
+
+
+def test_run_longer_than_a_period_fails():
+    with pytest.raises(MeasureError, match="a run spans"):
+        stage_frequency(waking(1.7e6, 0.1e-6), 2.4e-6, 3.9e-6, 30)

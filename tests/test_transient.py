@@ -62,6 +62,23 @@ def test_pulse_source_shifted_by_a_whole_period_is_unchanged_in_shape():
     assert times[:5] == pytest.approx([0, 0, 1e-9, 50e-9, 51e-9])
 
 
+def test_repeated_pwl_is_expanded_up_to_the_stop():
+    line = ["vclk clk 0 pwl(0 0 100n 0 100.5n {vdd/2} 101n {vdd} 150n {vdd} 150.5n {vdd/2} 151n 0 200n 0) r=100n"]
+    once = transient.shift_sources(line, 345e-9, 500e-9)[0]
+    assert once.startswith("vclk clk 0 pwl(0 {vdd} ")
+    words = once[once.index("(") + 1:-1].split()
+    times = [float(word) for word in words[0::2]]
+    values = words[1::2]
+    assert times[1:5] == pytest.approx([5e-9, 5.5e-9, 6e-9, 55e-9])
+    assert values[1:5] == ["{vdd}", "{vdd/2}", "{0}", "{0}"]
+    assert times[-1] >= 150e-9 and np.all(np.diff(times) >= 0)
+
+
+def test_repeated_pwl_that_jumps_at_its_repeat_fails():
+    with pytest.raises(MeasureError, match="repeat"):
+        transient.shift_sources(["vclk clk 0 pwl(0 0 100n 1 200n 0) r=100n"], 10e-9, 1e-6)
+
+
 def test_unshiftable_source_fails():
     with pytest.raises(MeasureError, match="cannot shift"):
         transient.shift_sources(["vin in 0 sin(0 1 1meg)"], 1e-9, 1e-6)
@@ -191,13 +208,34 @@ def write_deck(tmp_path):
 
 def test_stop_restarts_at_the_finer_step_then_continues(tmp_path, monkeypatch):
     decks = fake_segments(monkeypatch, [(40e-9, True), (42e-9, False), (100e-9, False)])
-    restarts = transient.run(write_deck(tmp_path), tmp_path / "out.txt", tmp_path, "h", "c")
-    assert restarts == [pytest.approx(40e-9)]
+    restarts, segments = transient.run(write_deck(tmp_path), tmp_path / "out.txt", tmp_path, "h", "c")
+    assert restarts == [pytest.approx(40e-9)] and segments == 3
     assert "0 1e-11" in decks[1] and "tran 5e-10 2e-09" in decks[1]
     assert "0 1e-09" in decks[2] and ".ic v(a)=0.5" in decks[2]
     table = np.loadtxt(tmp_path / "out.txt", skiprows=1)
     assert table[-1, 0] == pytest.approx(100e-9)
     assert np.all(np.diff(table[:, 0]) > 0)
+
+
+def test_segments_are_cut_at_their_length_and_leave_driven_nodes_free(tmp_path, monkeypatch):
+    decks = fake_segments(monkeypatch, [(30e-9, False), (60e-9, False), (90e-9, False), (100e-9, False)])
+    restarts, segments = transient.run(write_deck(tmp_path), tmp_path / "out.txt", tmp_path, "h", "c", 30e-9)
+    assert restarts == [] and segments == 4
+    assert ["tran 5e-10 3e-08 0 1e-09" in deck for deck in decks] == [True, True, True, False]
+    assert "tran 5e-10 1e-08 0 1e-09" in decks[3]
+    assert ".ic v(a)=0.5" in decks[1] and ".ic" not in decks[0]
+    assert "v(vdd)" not in decks[1]
+
+
+def test_driven_nodes_are_the_top_level_source_nodes():
+    lines = ["vdd vdd 0 {vdd}", "vclk clk 0 pwl(0 0 1n 1) r=0", ".subckt inner a b", "vx a b 0", ".ends",
+             "vsense x.in y 0", "r1 a b 1k"]
+    assert transient.driven_nodes(lines) == {"vdd", "clk", "x.in", "y"}
+
+
+def test_driven_node_gets_no_initial_condition(tmp_path):
+    raw = transient.read_raw(write_raw(tmp_path / "a.raw", ["time", "v(vdd)", "v(a)"], [[0.0, 1.2, 0.1], [1e-9, 1.2, 0.4]]))
+    assert transient.initial_conditions(raw, driven={"vdd"}) == [".ic v(a)=0.4"]
 
 
 def test_second_stop_at_the_finer_step_fails(tmp_path, monkeypatch):
@@ -208,7 +246,7 @@ def test_second_stop_at_the_finer_step_fails(tmp_path, monkeypatch):
 
 def test_segment_that_ends_at_its_written_stop_is_whole(tmp_path, monkeypatch):
     fake_segments(monkeypatch, [(40.0043e-9, True), (42.0043e-9, False), (100e-9 - 1e-16, False)])
-    restarts = transient.run(write_deck(tmp_path), tmp_path / "out.txt", tmp_path, "h", "c")
+    restarts, _ = transient.run(write_deck(tmp_path), tmp_path / "out.txt", tmp_path, "h", "c")
     assert restarts == [pytest.approx(40.0043e-9)]
 
 
