@@ -577,17 +577,18 @@ proc stage_net {stage net} {
 }
 
 set middle_roles {
-    {^x(?:enable_n|buffer_n|ref_top|ref_diode|ref_copy\d|ref_cas|sink_\w|off_(?:bias|mid|tail|gate_\w|drain_\w|source_\w))$} 0
+    {^x(?:enable_n|buffer_n|ref_top|ref_diode|ref_copy\d|ref_cas|off_(?:bias|mid|tail|gate_\w|drain_\w|source_\w))$} 0
     {^xpair_[pn]$}                                      1
     {^xdegeneration$}                                   2
-    {^x(?:tail_\w+|shift_\w)$}                          3
-    {^x(?:enable_p|buffer_p|ref_p|drive|off_drive|switch_\w+)$} 4
-    {^xmirror_\w+_p\d+$}                                5
-    {^xmirror_\w+_n\d+$}                                6
+    {^xsink_\w$}                                        3
+    {^x(?:tail_\w+|shift_\w)$}                          4
+    {^x(?:enable_p|buffer_p|ref_p|drive|off_drive|switch_\w+)$} 5
+    {^xmirror_\w+_p\d+$}                                6
+    {^xmirror_\w+_n\d+$}                                7
 }
 
 # row lists of {inst model nodes params}
-set middle_lists [lrepeat 9 {}]
+set middle_lists [lrepeat 10 {}]
 foreach stage {a b} {
     foreach dev $v2i {
         set inst [dict get $dev inst]
@@ -602,31 +603,13 @@ foreach stage {a b} {
         if {$row < 0} {
             error "no row for $inst of v2i"
         }
-        if {$row >= 5} {
+        if {$row >= 6} {
             set row [expr {$row + ($stage eq "b" ? 2 : 0)}]
         }
         lset middle_lists $row [concat [lindex $middle_lists $row] \
             [list [list ${stage}_$inst [dict get $dev model] $nodes [dict get $dev params]]]]
     }
 }
-
-# Input pairs: each device in two halves, in the order Ap Bn An Bp Bp An Bn Ap,
-# so that all four share one centroid, with a dummy at each end.
-set pairs [dict create]
-foreach item [lindex $middle_lists 1] {
-    lassign $item inst model nodes params
-    dict set pairs $inst [list $model $nodes $params]
-}
-lassign [dict get $pairs a_xpair_p] model - params
-set half [dict replace $params w "[snap [expr {[microns [dict get $params w]] / 2}]]u"]
-set pair_row [list [list dummy_pair_left $model {vss vss vss vss} $half]]
-set unit 0
-foreach name {a_xpair_p b_xpair_n a_xpair_n b_xpair_p b_xpair_p a_xpair_n b_xpair_n a_xpair_p} {
-    lassign [dict get $pairs $name] model nodes params
-    lappend pair_row [list ${name}_[incr unit] $model $nodes $half]
-}
-lappend pair_row [list dummy_pair_right $model {vss vss vss vss} $half]
-lset middle_lists 1 $pair_row
 
 # Degeneration: each resistor as b + 1 straight bars in series, the two
 # resistors interleaved A B B A with a dummy bar at each end. An odd count
@@ -675,12 +658,75 @@ foreach dev $core {
 }
 lset middle_lists 2 $bar_row
 
-# stage B mirrors stage A within each shared row
-foreach row {0 3 4} {
+# Matched rows: the four devices of each kind in halves, in the order
+# Ap Bn An Bp Bp An Bn Ap, with a dummy on the rail at each end. Ring A sums
+# Ap with Bn and ring B sums An with Bp, so both rings' devices share one
+# centroid. The rest of each stage sits at its own end of the row.
+proc centroid {items kind rail} {
+    set found [dict create]
+    foreach item $items {
+        dict set found [lindex $item 0] [lrange $item 1 end]
+    }
+    set row {}
+    set unit 0
+    foreach {stage side} {a p b n a n b p b p a n b n a p} {
+        set name ${stage}_x${kind}_$side
+        lassign [dict get $found $name] model nodes params
+        set half [dict replace $params w "[snap [expr {[microns [dict get $params w]] / 2}]]u"]
+        lappend row [list ${name}_[incr unit] $model $nodes $half]
+    }
+    set dummy [lrepeat 4 $rail]
+    return [list [list dummy_${kind}_left $model $dummy $half] {*}$row \
+        [list dummy_${kind}_right $model $dummy $half]]
+}
+
+foreach {row kinds rail} {
+    0 {}                     vss
+    1 {pair}                 vss
+    3 {sink}                 vss
+    4 {tail shift}           vss
+    5 {switch_in switch_out} vdd
+} {
     set items [lindex $middle_lists $row]
-    set a [lsearch -all -inline -index 0 $items a_*]
-    set b [lsearch -all -inline -index 0 $items b_*]
-    lset middle_lists $row [concat $a [lreverse $b]]
+    set names {}
+    set matched {}
+    foreach kind $kinds {
+        lappend names a_x${kind}_p a_x${kind}_n b_x${kind}_p b_x${kind}_n
+        lappend matched {*}[centroid $items $kind $rail]
+    }
+    set rest [lmap item $items {
+        if {[lindex $item 0] in $names} continue
+        set item
+    }]
+    set a [lsearch -all -inline -index 0 $rest a_*]
+    set b [lsearch -all -inline -index 0 $rest b_*]
+    lset middle_lists $row [concat $a $matched [lreverse $b]]
+}
+
+# Mirror rows, one group each, stacked Ap An Bp Bn. A mirror's ratio depends
+# only on its own units, so each row spreads its output units among its input
+# units on one centroid, with a dummy on vdd at each end.
+foreach row {6 7 8 9} {
+    set items [lindex $middle_lists $row]
+    set inputs  [lsearch -all -inline -index 0 $items *_xmirror_in_*]
+    set outputs [lsearch -all -inline -index 0 $items *_xmirror_out_*]
+    set total [llength $items]
+    set slots [lmap k [lsearch -all $outputs *] {
+        expr {int(($k + 0.5) * $total / [llength $outputs])}
+    }]
+    set ordered {}
+    for {set slot 0} {$slot < $total} {incr slot} {
+        if {$slot in $slots} {
+            set outputs [lassign $outputs item]
+        } else {
+            set inputs [lassign $inputs item]
+        }
+        lappend ordered $item
+    }
+    lassign [lindex $ordered 0] - model - params
+    set dummy [list $model {vdd vdd vdd vdd} $params]
+    lset middle_lists $row [list [list dummy_mirror${row}_left {*}$dummy] {*}$ordered \
+        [list dummy_mirror${row}_right {*}$dummy]]
 }
 
 set middle_rows {}
@@ -725,34 +771,37 @@ load core
 set middle_drawn [layout_rows [finish_rows $middle_rows] $middle_exports $middle_export_x]
 set middle_height [dict get $middle_drawn height]
 
-# rings either side, ring B mirrored
+# Rings stacked left of the stages, ring B the mirror image of ring A about the
+# core's axis at the stages' mid height, so that every tap of ring B is routed
+# as the same tap of ring A and both rows of load capacitors face the axis.
 load core_ring
 select top cell
 lassign [box values] rx0 ry0 rx1 ry1
 load core
 set ring_height [expr {$ry1 - $ry0}]
+set axis  [snap [expr {$middle_height / 2}]]
 set left  [snap [expr {-($rx1 - $rx0) - $gap}]]
-set right [snap [expr {$export_room + $middle_width + $gap}]]
-set bottom [snap [expr {($middle_height - $ring_height) / 2}]]
+set upper [snap [expr {$axis + $gap / 2}]]
+set lower [snap [expr {$axis - $gap / 2 - $ring_height}]]
 
 proc place_ring {name x y mirrored} {
     box ${x}um ${y}um ${x}um ${y}um
     getcell core_ring
     identify $name
     if {$mirrored} {
-        sideways
+        upsidedown
     }
     lassign [box values] x0 y0
     move e [snap [expr {$x - $x0}]]um
     move n [snap [expr {$y - $y0}]]um
 }
-place_ring xringa $left $bottom 0
-place_ring xringb $right $bottom 1
+place_ring xringa $left $upper 0
+place_ring xringb $left $lower 1
 
 # ring coordinates to core coordinates
-proc ring_a {x} { global left rx0; return [snap [expr {$left - $rx0 + $x}]] }
-proc ring_b {x} { global right rx1; return [snap [expr {$right + $rx1 - $x}]] }
-proc ring_y {y} { global bottom ry0; return [snap [expr {$bottom - $ry0 + $y}]] }
+proc ring_x   {x} { global left rx0;  return [snap [expr {$left - $rx0 + $x}]] }
+proc ring_a_y {y} { global upper ry0; return [snap [expr {$upper - $ry0 + $y}]] }
+proc ring_b_y {y} { global lower ry1; return [snap [expr {$lower + $ry1 - $y}]] }
 
 # -----------------------------------------------------------------------------
 # Straps between rings and stages
@@ -764,26 +813,28 @@ proc label_at {name x y layer} {
     label $name c $layer
 }
 
-# Metal5 straps at mid height join each exported riser of the rings to the
-# riser of the same net at the stages' edge.
+# The exported risers of the two rings lie in line. Metal4 joins those of the
+# shared nets across the gap, and Metal5 straps join them to the stages'
+# risers, the shared nets at the axis and the tuning nets at equal distances
+# above and below it.
 set middle_risers [dict get $middle_drawn risers]
 set ring_risers [dict get $ring_drawn risers]
-set strap_y0 [snap [expr {$middle_height / 2 - 3.0}]]
-# core net of each ring port
-set ring_a_nets {vdd vdd vss vss en en tune_a itune rail rail}
-set ring_b_nets {vdd vdd vss vss en en tune_b itune rail rail}
-set strap_nets {vdd rail vss en tune_a tune_b}
-foreach net $strap_nets {
-    set y [expr {$strap_y0 + [lsearch $strap_nets $net] * 1.0}]
-    set xs {}
+set strap_offsets {
+    vdd    -1.5  rail   -0.5  vss    0.5  en     1.5
+    tune_a  2.5  tune_b -2.5
+}
+foreach port $ring_exports {
+    set x [ring_x [lindex [dict get $ring_risers $port] 0]]
+    if {$port ne "itune"} {
+        vertical metal4 $x [expr {$lower + $ring_height - 0.5}] [expr {$upper + 0.5}]
+    }
+}
+dict for {net offset} $strap_offsets {
+    set y [snap [expr {$axis + $offset}]]
+    set port [expr {[string match tune_* $net] ? "itune" : $net}]
+    set xs [list [ring_x [lindex [dict get $ring_risers $port] 0]]]
     if {[dict exists $middle_risers $net]} {
         lappend xs [lindex [dict get $middle_risers $net] 0]
-    }
-    if {[dict exists $ring_a_nets $net]} {
-        lappend xs [ring_a [lindex [dict get $ring_risers [dict get $ring_a_nets $net]] 0]]
-    }
-    if {[dict exists $ring_b_nets $net]} {
-        lappend xs [ring_b [lindex [dict get $ring_risers [dict get $ring_b_nets $net]] 0]]
     }
     foreach x $xs {
         square via4 $x $y 0.1
@@ -819,10 +870,10 @@ dict for {key span} [dict get $ring_drawn spans] {
     set net [lindex $key 1]
     if {[regexp {^tap(\d+)$} $net -> k] && ![info exists labelled($net)]} {
         set labelled($net) 1
-        set x [lindex $span 0]
-        set y [ring_y [dict get $ring_drawn tracky $key]]
-        label_at tapa$k [ring_a $x] $y metal3
-        label_at tapb$k [ring_b $x] $y metal3
+        set x [ring_x [lindex $span 0]]
+        set y [dict get $ring_drawn tracky $key]
+        label_at tapa$k $x [ring_a_y $y] metal3
+        label_at tapb$k $x [ring_b_y $y] metal3
     }
 }
 

@@ -114,16 +114,49 @@ keeps its 1 ns maximum step.
 ### 1.3 Drawn core
 
 layout/core.tcl draws the core in Magic from the kit's device generators and writes
-build/layout/core.gds (`make layout`). The four input-pair devices are split in halves in the order
-Ap Bn An Bp Bp An Bn Ap with a dummy at each end, the two degeneration resistors are interleaved bars
-with end dummies, and ring B is ring A mirrored about the core's axis, so every tap of ring B is
-routed as the same tap of ring A. The units of each ring's diode, NMOS copy and PMOS diode are drawn
-one by one (a SPICE multiplier m becomes m devices, which LVS merges) and sit in the ring's rows
-beside its fifteen stage columns. signoff/core.toml finds no DRC error in the kit's KLayout deck and
-an LVS match (`signoff run signoff/core.toml --only drc,lvs` on the present layout), and its planted
-fault, one Via2 left out at a pair gate, is caught by LVS in CI. The core measures 979.4 by 181.3 um
-(177,600 um2), of which the composite units take the added length of each ring.
-doc/core_layout.png is drawn from the GDS by layout/plot.py (`make plot`).
+build/layout/core.gds (`make layout`). The two V-to-I stages share one block of rows, and ring A
+sums the Ap and Bn drains while ring B sums An and Bp. Every row of matched devices that feeds the
+rings therefore holds the four groups in halves in the order Ap Bn An Bp Bp An Bn Ap, with a dummy
+at each end whose terminals are all on vss (NMOS) or vdd (PMOS). LVS drops these shorted dummies
+and merges the halves. The rows are listed from the bottom of the block in the following table.
+
+| Row | Devices | Placement order |
+|---|---|---|
+| 0 | enable inverters, tail gate reference chains, power-down clamps | stage A's from the left, stage B's mirrored from the right |
+| 1 | input pairs | dummy, Ap Bn An Bp Bp An Bn Ap, dummy |
+| 2 | degeneration resistors, sense resistors | xsense_a, dummy bar, eleven bars of each resistor in series interleaved A B B A (one A B pair near the centre), dummy bar, xsense_b |
+| 3 | level-shift sinks | dummy, Ap Bn An Bp Bp An Bn Ap, dummy |
+| 4 | tail diodes, split tails, level shifts | stage A's tail diode, then the tails and then the level shifts each as dummy, Ap Bn An Bp Bp An Bn Ap, dummy, then stage B's tail diode |
+| 5 | PMOS enable and reference devices, tail gate drivers, mirror switches | stage A's devices, then the input switches and then the output switches each as dummy, Ap Bn An Bp Bp An Bn Ap, dummy, then stage B's devices mirrored |
+| 6 to 9 | drain mirrors of Ap, An, Bp and Bn, one group a row | dummy, in in out in in in out in in in out in in, dummy |
+
+A mirror's ratio depends only on its own input and output units, so each mirror row holds one
+group with its three output units on the centroid of its ten input units. The four rows are
+stacked Ap An Bp Bn, so the two rings' groups also share one centroid in height. The tail diodes
+and reference chains scale both drains of their own stage alike and are not interleaved.
+
+The two rings sit side by side to the left of the stages, mirrored about the core's axis, the
+horizontal line at the stages' mid height. Ring A lies above the axis and ring B below it as the
+mirror image of ring A, 2 um apart, with their centres 101.4 um apart. Every tap of ring B is
+therefore routed as the same tap of ring A, and the centres of the two rows of load capacitors lie
+7.15 um either side of the axis. The exported risers of the two rings lie in line. The shared
+supplies and en are joined across the gap and strapped to the stages at the axis, and the tuning
+straps run 2.5 um above (tune_a) and below (tune_b) it. Both ends of each sense resistor stay
+labelled nets (itune_a, tune_a, itune_b, tune_b). The units of each ring's diode, NMOS copy and
+PMOS diode are drawn one by one (a SPICE multiplier m becomes m devices, which LVS merges) and sit
+in the ring's rows beside its fifteen stage columns. The core measures 599.0 by 200.8 um
+(120,300 um2).
+
+`signoff run signoff/core.toml --only drc,lvs` on this layout found no violation in the kit's
+KLayout deck and an LVS match of 390 devices and 38 ports. The planted fault missing_contact, one
+Via2 left out at a pair gate, is caught by LVS (`signoff run signoff/core.toml --only faults`).
+The core bench on this layout (`signoff sim signoff/core.toml core --corner typ`, extracted core)
+gave a lowest ring frequency of 1.267 MHz at vcm 0.77 V and 1.284 MHz at vcm 0.83 V. At vcm 0.77 V
+ring A ran at 2.150 MHz and ring B at 1.267 MHz at +FS, and the reverse at -FS. It was not run at the other
+corners. The sign-off rows of section 1 come from the earlier placement of commit 6416951, in
+which the stages mirrored stage B about stage A in the rows of tails, shifts and sinks and the
+rings sat at the two ends of the core. doc/core_layout.png is drawn from the GDS by layout/plot.py
+(`make plot`).
 
 ## 2 Use
 
