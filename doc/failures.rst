@@ -456,3 +456,18 @@ simulations in ngspice at the corner named.
      - A 0.2 um Via1 square in Magic leaves 5 nm of Metal1 around the cut,
        and the deck asks for 10 nm.
      - Each such Via1 sits on a 0.3 um Metal1 pad.
+   * - The extracted core's lowest ring frequency at typ fell from 1.637 to
+       1.267 MHz (vcm 0.77 V) and from 1.657 to 1.284 MHz (vcm 0.83 V) after
+       the matched rows were placed Ap Bn An Bp Bp An Bn Ap, while LVS
+       matched.
+     - The sinks, tails, level shifts and mirror switches were drawn as two
+       halves of half the width, and the schematic writes each as one device.
+       In the kit's PSP model current does not scale with width alone. At typ
+       and Vgs = Vds = 0.6 V one 17 by 8.5 um NMOS carries 69.3 uA and two of
+       8.5 by 8.5 um 63.0 uA (9 to 14% less over Vgs of 0.4 to 0.7 V). LVS
+       merges the halves, but the extracted netlist keeps them.
+     - Whole devices of the schematic's W and L in the order Ap An Bp Bn with
+       a dummy of the same size at each end, so that ring A (Ap, Bn) and
+       ring B (An, Bp) share the row's centre. The core bench at typ
+       (`signoff sim signoff/core.toml core --corner typ`) gives 1.6371 and
+       1.6569 MHz again.

@@ -611,6 +611,24 @@ foreach stage {a b} {
     }
 }
 
+# Input pairs: each device in two halves, in the order Ap Bn An Bp Bp An Bn Ap,
+# so that all four share one centroid, with a dummy at each end.
+set pairs [dict create]
+foreach item [lindex $middle_lists 1] {
+    lassign $item inst model nodes params
+    dict set pairs $inst [list $model $nodes $params]
+}
+lassign [dict get $pairs a_xpair_p] model - params
+set half [dict replace $params w "[snap [expr {[microns [dict get $params w]] / 2}]]u"]
+set pair_row [list [list dummy_pair_left $model {vss vss vss vss} $half]]
+set unit 0
+foreach name {a_xpair_p b_xpair_n a_xpair_n b_xpair_p b_xpair_p a_xpair_n b_xpair_n a_xpair_p} {
+    lassign [dict get $pairs $name] model nodes params
+    lappend pair_row [list ${name}_[incr unit] $model $nodes $half]
+}
+lappend pair_row [list dummy_pair_right $model {vss vss vss vss} $half]
+lset middle_lists 1 $pair_row
+
 # Degeneration: each resistor as b + 1 straight bars in series, the two
 # resistors interleaved A B B A with a dummy bar at each end. An odd count
 # leaves one A B pair, placed near the centre. Bars alternate in direction so
@@ -658,31 +676,29 @@ foreach dev $core {
 }
 lset middle_lists 2 $bar_row
 
-# Matched rows: the four devices of each kind in halves, in the order
-# Ap Bn An Bp Bp An Bn Ap, with a dummy on the rail at each end. Ring A sums
-# Ap with Bn and ring B sums An with Bp, so both rings' devices share one
-# centroid. The rest of each stage sits at its own end of the row.
-proc centroid {items kind rail} {
+# Matched rows of whole devices in the order Ap An Bp Bn, with a dummy of the
+# same size on the rail at each end. Ring A sums Ap with Bn at the outer places
+# and ring B sums An with Bp at the inner ones, so both rings share the row's
+# centre. Each device keeps its schematic's W, because in the kit's PSP model
+# two halves in parallel carry 9 to 14% less than the whole device. The rest
+# of each stage sits at its own end of the row.
+proc centred {items kind rail} {
     set found [dict create]
     foreach item $items {
         dict set found [lindex $item 0] [lrange $item 1 end]
     }
     set row {}
-    set unit 0
-    foreach {stage side} {a p b n a n b p b p a n b n a p} {
-        set name ${stage}_x${kind}_$side
+    foreach name [list a_x${kind}_p a_x${kind}_n b_x${kind}_p b_x${kind}_n] {
         lassign [dict get $found $name] model nodes params
-        set half [dict replace $params w "[snap [expr {[microns [dict get $params w]] / 2}]]u"]
-        lappend row [list ${name}_[incr unit] $model $nodes $half]
+        lappend row [list $name $model $nodes $params]
     }
-    set dummy [lrepeat 4 $rail]
-    return [list [list dummy_${kind}_left $model $dummy $half] {*}$row \
-        [list dummy_${kind}_right $model $dummy $half]]
+    set dummy [list $model [lrepeat 4 $rail] $params]
+    return [list [list dummy_${kind}_left {*}$dummy] {*}$row \
+        [list dummy_${kind}_right {*}$dummy]]
 }
 
 foreach {row kinds rail} {
     0 {}                     vss
-    1 {pair}                 vss
     3 {sink}                 vss
     4 {tail shift}           vss
     5 {switch_in switch_out} vdd
@@ -692,7 +708,7 @@ foreach {row kinds rail} {
     set matched {}
     foreach kind $kinds {
         lappend names a_x${kind}_p a_x${kind}_n b_x${kind}_p b_x${kind}_n
-        lappend matched {*}[centroid $items $kind $rail]
+        lappend matched {*}[centred $items $kind $rail]
     }
     set rest [lmap item $items {
         if {[lindex $item 0] in $names} continue

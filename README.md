@@ -116,24 +116,32 @@ keeps its 1 ns maximum step.
 layout/core.tcl draws the core in Magic from the kit's device generators and writes
 build/layout/core.gds (`make layout`). The two V-to-I stages share one block of rows, and ring A
 sums the Ap and Bn drains while ring B sums An and Bp. Every row of matched devices that feeds the
-rings therefore holds the four groups in halves in the order Ap Bn An Bp Bp An Bn Ap, with a dummy
-at each end whose terminals are all on vss (NMOS) or vdd (PMOS). LVS drops these shorted dummies
-and merges the halves. The rows are listed from the bottom of the block in the following table.
+rings is therefore ordered so that the devices of each ring share the row's centre, with a dummy of
+the same size at each end whose terminals are all on vss (NMOS) or vdd (PMOS). LVS drops these
+shorted dummies. The rows are listed from the bottom of the block in the following table.
 
 | Row | Devices | Placement order |
 |---|---|---|
 | 0 | enable inverters, tail gate reference chains, power-down clamps | stage A's from the left, stage B's mirrored from the right |
-| 1 | input pairs | dummy, Ap Bn An Bp Bp An Bn Ap, dummy |
+| 1 | input pairs, each in two halves of 4 by 8 um | dummy, Ap Bn An Bp Bp An Bn Ap, dummy |
 | 2 | degeneration resistors, sense resistors | xsense_a, dummy bar, eleven bars of each resistor in series interleaved A B B A (one A B pair near the centre), dummy bar, xsense_b |
-| 3 | level-shift sinks | dummy, Ap Bn An Bp Bp An Bn Ap, dummy |
-| 4 | tail diodes, split tails, level shifts | stage A's tail diode, then the tails and then the level shifts each as dummy, Ap Bn An Bp Bp An Bn Ap, dummy, then stage B's tail diode |
-| 5 | PMOS enable and reference devices, tail gate drivers, mirror switches | stage A's devices, then the input switches and then the output switches each as dummy, Ap Bn An Bp Bp An Bn Ap, dummy, then stage B's devices mirrored |
+| 3 | level-shift sinks (8.4 by 14 um) | dummy, Ap An Bp Bn, dummy |
+| 4 | tail diodes, tails (17 by 8.5 um), level shifts (13.5 by 3 um) | stage A's tail diode, then the tails and then the level shifts each as dummy, Ap An Bp Bn, dummy, then stage B's tail diode |
+| 5 | PMOS enable and reference devices, tail gate drivers, mirror switches (8 and 2 by 0.5 um) | stage A's devices, then the input switches and then the output switches each as dummy, Ap An Bp Bn, dummy, then stage B's devices mirrored |
 | 6 to 9 | drain mirrors of Ap, An, Bp and Bn, one group a row | dummy, in in out in in in out in in in out in in, dummy |
 
-A mirror's ratio depends only on its own input and output units, so each mirror row holds one
-group with its three output units on the centroid of its ten input units. The four rows are
-stacked Ap An Bp Bn, so the two rings' groups also share one centroid in height. The tail diodes
-and reference chains scale both drains of their own stage alike and are not interleaved.
+In the order Ap An Bp Bn ring A holds the outer places and ring B the inner ones, so a linear
+gradient along the row cancels in the rings' difference. The sinks, tails, level shifts and
+switches are drawn whole, each with the one W and L of its schematic, because in the kit's PSP
+model the current does not scale with width alone. At typ and Vgs = Vds = 0.6 V one NMOS of 17 by
+8.5 um carries 69.3 uA and two of 8.5 by 8.5 um in parallel 63.0 uA, and the shortfall is 9 to 14%
+over Vgs of 0.4 to 0.7 V. LVS merges such halves and passes, while the extracted core simulates them.
+The input pairs keep the halves of the earlier layout (commit c20ecd1), with which the core bench
+gave the figures below. A mirror's ratio depends only on its own input and output units, so each
+mirror row holds one group with its three output units on the centroid of its ten input units.
+These units are unit devices in the schematic. The four rows are stacked Ap An Bp Bn, so the two
+rings' groups also share one centroid in height. The tail diodes and reference chains scale both
+drains of their own stage alike and are not interleaved.
 
 The two rings sit side by side to the left of the stages, mirrored about the core's axis, the
 horizontal line at the stages' mid height. Ring A lies above the axis and ring B below it as the
@@ -144,19 +152,23 @@ supplies and en are joined across the gap and strapped to the stages at the axis
 straps run 2.5 um above (tune_a) and below (tune_b) it. Both ends of each sense resistor stay
 labelled nets (itune_a, tune_a, itune_b, tune_b). The units of each ring's diode, NMOS copy and
 PMOS diode are drawn one by one (a SPICE multiplier m becomes m devices, which LVS merges) and sit
-in the ring's rows beside its fifteen stage columns. The core measures 599.0 by 200.8 um
-(120,300 um2).
+in the ring's rows beside its fifteen stage columns. The core measures 534.0 by 201.0 um
+(107,300 um2).
 
-`signoff run signoff/core.toml --only drc,lvs` on this layout found no violation in the kit's
-KLayout deck and an LVS match of 390 devices and 38 ports. The planted fault missing_contact, one
-Via2 left out at a pair gate, is caught by LVS (`signoff run signoff/core.toml --only faults`).
-The core bench on this layout (`signoff sim signoff/core.toml core --corner typ`, extracted core)
-gave a lowest ring frequency of 1.267 MHz at vcm 0.77 V and 1.284 MHz at vcm 0.83 V. At vcm 0.77 V
-ring A ran at 2.150 MHz and ring B at 1.267 MHz at +FS, and the reverse at -FS. It was not run at the other
-corners. The sign-off rows of section 1 come from the earlier placement of commit 6416951, in
-which the stages mirrored stage B about stage A in the rows of tails, shifts and sinks and the
-rings sat at the two ends of the core. doc/core_layout.png is drawn from the GDS by layout/plot.py
-(`make plot`).
+The runs on this layout are given in the following table.
+
+| Run | Result |
+|---|---|
+| `signoff run signoff/core.toml --only drc,lvs` | no violation in the kit's KLayout deck, LVS match of 390 devices and 38 ports |
+| `signoff run signoff/core.toml --only faults` | missing_contact (one Via2 left out at a pair gate) caught by LVS, clean copy passes LVS |
+| `signoff sim signoff/core.toml core --corner typ`, extracted core | fmin 1.6371 MHz at vcm 0.77 V and 1.6569 MHz at vcm 0.83 V; at vcm 0.77 V ring A ran at 2.5205 MHz and ring B at 1.6371 MHz at +FS, and the reverse at -FS |
+
+These are the figures of the same bench on the earlier layout of commit c20ecd1 (1.637 and 1.657 MHz). A placement that split the
+sinks, tails, level shifts and switches into halves gave 1.267 and 1.284 MHz on the same bench
+(doc/failures.rst). The core bench was not run at the other corners on this layout. The sign-off
+rows of section 1 come from the earlier placement of commit 6416951, in which the stages mirrored
+stage B about stage A in the rows of tails, shifts and sinks and the rings sat at the two ends of
+the core. doc/core_layout.png is drawn from the GDS by layout/plot.py (`make plot`).
 
 ## 2 Use
 
