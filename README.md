@@ -114,16 +114,61 @@ keeps its 1 ns maximum step.
 ### 1.3 Drawn core
 
 layout/core.tcl draws the core in Magic from the kit's device generators and writes
-build/layout/core.gds (`make layout`). The four input-pair devices are split in halves in the order
-Ap Bn An Bp Bp An Bn Ap with a dummy at each end, the two degeneration resistors are interleaved bars
-with end dummies, and ring B is ring A mirrored about the core's axis, so every tap of ring B is
-routed as the same tap of ring A. The units of each ring's diode, NMOS copy and PMOS diode are drawn
-one by one (a SPICE multiplier m becomes m devices, which LVS merges) and sit in the ring's rows
-beside its fifteen stage columns. signoff/core.toml finds no DRC error in the kit's KLayout deck and
-an LVS match (`signoff run signoff/core.toml --only drc,lvs` on the present layout), and its planted
-fault, one Via2 left out at a pair gate, is caught by LVS in CI. The core measures 979.4 by 181.3 um
-(177,600 um2), of which the composite units take the added length of each ring.
-doc/core_layout.png is drawn from the GDS by layout/plot.py (`make plot`).
+build/layout/core.gds (`make layout`). The two V-to-I stages share one block of rows, and ring A
+sums the Ap and Bn drains while ring B sums An and Bp. Every row of matched devices that feeds the
+rings is therefore ordered so that the devices of each ring share the row's centre, with a dummy of
+the same size at each end whose terminals are all on vss (NMOS) or vdd (PMOS). LVS drops these
+shorted dummies. The rows are listed from the bottom of the block in the following table.
+
+| Row | Devices | Placement order |
+|---|---|---|
+| 0 | enable inverters, tail gate reference chains, power-down clamps | stage A's from the left, stage B's mirrored from the right |
+| 1 | input pairs, each in two halves of 4 by 8 um | dummy, Ap Bn An Bp Bp An Bn Ap, dummy |
+| 2 | degeneration resistors, sense resistors | xsense_a, dummy bar, eleven bars of each resistor in series interleaved A B B A (one A B pair near the centre), dummy bar, xsense_b |
+| 3 | level-shift sinks (8.4 by 14 um) | dummy, Ap An Bp Bn, dummy |
+| 4 | tail diodes, tails (17 by 8.5 um), level shifts (13.5 by 3 um) | stage A's tail diode, then the tails and then the level shifts each as dummy, Ap An Bp Bn, dummy, then stage B's tail diode |
+| 5 | PMOS enable and reference devices, tail gate drivers, mirror switches (8 and 2 by 0.5 um) | stage A's devices, then the input switches and then the output switches each as dummy, Ap An Bp Bn, dummy, then stage B's devices mirrored |
+| 6 to 9 | drain mirrors of Ap, An, Bp and Bn, one group a row | dummy, in in out in in in out in in in out in in, dummy |
+
+In the order Ap An Bp Bn ring A holds the outer places and ring B the inner ones, so a linear
+gradient along the row cancels in the rings' difference. The sinks, tails, level shifts and
+switches are drawn whole, each with the one W and L of its schematic, because in the kit's PSP
+model the current does not scale with width alone. At typ and Vgs = Vds = 0.6 V one NMOS of 17 by
+8.5 um carries 69.3 uA and two of 8.5 by 8.5 um in parallel 63.0 uA, and the shortfall is 9 to 14%
+over Vgs of 0.4 to 0.7 V. LVS merges such halves and passes, while the extracted core simulates them.
+The input pairs keep the halves of the earlier layout (commit c20ecd1), with which the core bench
+gave the figures below. A mirror's ratio depends only on its own input and output units, so each
+mirror row holds one group with its three output units on the centroid of its ten input units.
+These units are unit devices in the schematic. The four rows are stacked Ap An Bp Bn, so the two
+rings' groups also share one centroid in height. The tail diodes and reference chains scale both
+drains of their own stage alike and are not interleaved.
+
+The two rings sit side by side to the left of the stages, mirrored about the core's axis, the
+horizontal line at the stages' mid height. Ring A lies above the axis and ring B below it as the
+mirror image of ring A, 2 um apart, with their centres 101.4 um apart. Every tap of ring B is
+therefore routed as the same tap of ring A, and the centres of the two rows of load capacitors lie
+7.15 um either side of the axis. The exported risers of the two rings lie in line. The shared
+supplies and en are joined across the gap and strapped to the stages at the axis, and the tuning
+straps run 2.5 um above (tune_a) and below (tune_b) it. Both ends of each sense resistor stay
+labelled nets (itune_a, tune_a, itune_b, tune_b). The units of each ring's diode, NMOS copy and
+PMOS diode are drawn one by one (a SPICE multiplier m becomes m devices, which LVS merges) and sit
+in the ring's rows beside its fifteen stage columns. The core measures 534.0 by 201.0 um
+(107,300 um2).
+
+The runs on this layout are given in the following table.
+
+| Run | Result |
+|---|---|
+| `signoff run signoff/core.toml --only drc,lvs` | no violation in the kit's KLayout deck, LVS match of 390 devices and 38 ports |
+| `signoff run signoff/core.toml --only faults` | missing_contact (one Via2 left out at a pair gate) caught by LVS, clean copy passes LVS |
+| `signoff sim signoff/core.toml core --corner typ`, extracted core | fmin 1.6371 MHz at vcm 0.77 V and 1.6569 MHz at vcm 0.83 V; at vcm 0.77 V ring A ran at 2.5205 MHz and ring B at 1.6371 MHz at +FS, and the reverse at -FS |
+
+These are the figures of the same bench on the earlier layout of commit c20ecd1 (1.637 and 1.657 MHz). A placement that split the
+sinks, tails, level shifts and switches into halves gave 1.267 and 1.284 MHz on the same bench
+(doc/failures.rst). The core bench was not run at the other corners on this layout. The sign-off
+rows of section 1 come from the earlier placement of commit 6416951, in which the stages mirrored
+stage B about stage A in the rows of tails, shifts and sinks and the rings sat at the two ends of
+the core. doc/core_layout.png is drawn from the GDS by layout/plot.py (`make plot`).
 
 ## 2 Use
 
