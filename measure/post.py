@@ -35,8 +35,11 @@ VDD_RANGE = (1.0799, 1.3201)
 # convert bench
 # The counts at -FS open after the settling of a full-scale step measured at
 # slow_cold, and the rings' settled stage delays are read from the wake-up
-# limit to the end of the +FS plateau.
+# limit to the end of the +FS plateau. The rings' frequency is averaged over
+# one clock period, because the clock kicks back into the taps and the
+# simulator's time steps move single stage delays by a few percent.
 STAGE_SPAN = 3
+CLOCK_PERIOD = 100e-9
 STEP_SETTLE = 0.8e-6
 POWER_SETTLE = 150e-9
 FEW_SAMPLES = 5
@@ -193,8 +196,14 @@ def convert(folder, later=1):
     before = time <= high_end
     rail_time = settle_time(time[before], rail[before], start, float(rail[settled].mean()))
     tune_time = settle_time(time[before], difference[before], start, float(difference[settled].mean()))
-    events = {ring: ring_events(table, ring, start) for ring in "ab"}
-    ring_time = differential_settle(events["a"], events["b"], start, (woken, high_end), STAGE_SPAN)
+    # The odd taps are preset to the rail while it ramps and cross the
+    # threshold together, so ring edges are read once the rail is at 90%.
+    rail_final = float(rail[settled].mean())
+    rail_up = time[(time >= start) & (rail >= 0.9 * rail_final)]
+    if rail_up.size == 0:
+        raise MeasureError("the rail never reaches 90% of its settled value")
+    events = {ring: ring_events(table, ring, rail_up[0]) for ring in "ab"}
+    ring_time = differential_settle(events["a"], events["b"], start, (woken, high_end), STAGE_SPAN, CLOCK_PERIOD)
     note(f"within 1% of settled after: rail {rail_time * 1e6:.3f} us, sensed current {tune_time * 1e6:.3f} us, "
          f"ring frequency {ring_time * 1e6:.3f} us")
     report("settle_us", 1e6 * max(rail_time, tune_time, ring_time))

@@ -132,12 +132,14 @@ def stage_frequency(events, start, stop, span):
     return middles, settled * reference[position] / lengths
 
 
-def differential_settle(events_a, events_b, start, settled, span, tolerance=0.01):
+def differential_settle(events_a, events_b, start, settled, span, average, tolerance=0.01):
     """Time from start until ring A less ring B stays within tolerance of its settled value.
 
     settled is the window (begin, end) in which both rings run settled. The
-    differential frequency exists only once both rings run, so the answer is
-    never earlier than the first run of each ring.
+    difference of the two rings' run frequencies is averaged over a sliding
+    window of length average, dated at its middle. The differential frequency
+    exists only once both rings run, so the answer is never earlier than the
+    first run of each ring.
     """
     events_a = np.asarray(events_a, dtype=float)
     events_b = np.asarray(events_b, dtype=float)
@@ -149,16 +151,21 @@ def differential_settle(events_a, events_b, start, settled, span, tolerance=0.01
         raise MeasureError("the rings run at one frequency, a relative band is undefined")
     first = max(times_a[0], times_b[0])
     last = min(times_a[-1], times_b[-1])
-    grid = np.union1d(times_a, times_b)
-    grid = grid[(grid >= first) & (grid <= last)]
+    step = average / 100
+    grid = np.arange(first, last, step)
+    points = int(round(average / step))
+    if grid.size <= points:
+        raise MeasureError("the rings run for less than one averaging window")
     difference = np.interp(grid, times_a, hertz_a) - np.interp(grid, times_b, hertz_b)
-    outside = np.nonzero(np.abs(difference - final) > tolerance * abs(final))[0]
-    if outside.size and outside[-1] == grid.size - 1:
+    smooth = np.convolve(difference, np.ones(points) / points, mode="valid")
+    middles = grid[:smooth.size] + 0.5 * (points - 1) * step
+    outside = np.nonzero(np.abs(smooth - final) > tolerance * abs(final))[0]
+    if outside.size and outside[-1] == smooth.size - 1:
         raise MeasureError("the differential frequency is outside its band at the end of the window")
     if not outside.size:
-        return max(first - start, 0.0)
+        return max(middles[0] - start, 0.0)
     k = outside[-1]
-    edge = final + np.sign(difference[k] - final) * tolerance * abs(final)
-    slope = difference[k + 1] - difference[k]
-    fraction = 0.0 if slope == 0 else (edge - difference[k]) / slope
-    return max(grid[k] + fraction * (grid[k + 1] - grid[k]) - start, first - start)
+    edge = final + np.sign(smooth[k] - final) * tolerance * abs(final)
+    slope = smooth[k + 1] - smooth[k]
+    fraction = 0.0 if slope == 0 else (edge - smooth[k]) / slope
+    return max(middles[k] + fraction * step - start, middles[0] - start)

@@ -8,9 +8,11 @@ rejected step from the diverged iterate, so one diverging step ends a run. The
 models are quasi-static, so the node voltages at an accepted time point are the
 whole state of the circuit. A new run that holds every node at those voltages
 with .ic (without uic, so that the operating point solves the models' internal
-nodes) and whose sources are shifted in time continues the old one. After a
-stop the run is restarted with a finer maximum step for a few nanoseconds,
-then once more at its own step. A restart that stops again within its finer
+nodes) and whose sources are shifted in time continues the old one. The last
+points accepted before a stop can already be off the circuit's path, and a
+restart from them disturbed the rings for about 100 ns, so after a stop the run
+goes back BACKOFF and restarts there with a finer maximum step for a few
+nanoseconds, then once more at its own step. A restart that stops again within its finer
 steps fails the run, and so does a count of restarts above MOST_RESTARTS.
 
 A segment keeps every node of every accepted point in memory, so segments are
@@ -36,7 +38,8 @@ import numpy as np
 from . import MeasureError
 
 FINE_STEP = 10e-12
-FINE_SPAN = 2e-9
+FINE_SPAN = 4e-9
+BACKOFF = 2e-9
 MOST_RESTARTS = 30
 END_TOLERANCE = 1e-12
 SEGMENT = 700e-9
@@ -352,8 +355,11 @@ def run(deck, table, folder, header, netlist, segment=SEGMENT):
             raise MeasureError(f"stopped at {reached * 1e9:.3f} ns after {MOST_RESTARTS} restarts")
         if reached <= start:
             raise MeasureError(f"segment from {start * 1e9:.3f} ns stopped without an accepted point")
+        row = max(int(np.searchsorted(times, reached - BACKOFF, side="right")) - 1, 0)
         restarts.append(reached)
-        start, conditions, fine_until = reached, initial_conditions(raw, driven=driven), reached + FINE_SPAN
+        pieces[-1] = pieces[-1][pieces[-1][:, 0] <= times[row]]
+        start = float(times[row])
+        conditions, fine_until = initial_conditions(raw, row, driven), start + FINE_SPAN
     data = np.concatenate(pieces)
     header_line = " ".join(["time"] + plan_.vectors)
     np.savetxt(table, data, fmt="%.9e", header=header_line, comments="")
@@ -377,7 +383,8 @@ def main(argv):
         print(f"measure.transient: {error}", file=sys.stderr)
         return 1
     for moment in restarts:
-        print(f"# restarted from {moment * 1e9:.3f} ns, {FINE_STEP * 1e12:.0f} ps steps for {FINE_SPAN * 1e9:.0f} ns")
+        print(f"# stopped at {moment * 1e9:.3f} ns, restarted {BACKOFF * 1e9:.0f} ns earlier with "
+              f"{FINE_STEP * 1e12:.0f} ps steps for {FINE_SPAN * 1e9:.0f} ns")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"restarts = {len(restarts)}")
     print(f"segments = {segments}")

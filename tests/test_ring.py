@@ -103,7 +103,7 @@ def test_differential_settle_known(tau_a, tau_b):
     # both rings fast by 20% decaying: the difference 1.7 - 1.0 MHz is within
     # 1% once the slower decay has fallen to a few percent
     events_a, events_b = waking(1.7e6, tau_a), waking(1.0e6, tau_b)
-    found = differential_settle(events_a, events_b, 0.1e-6, (2.4e-6, 3.9e-6), 5)
+    found = differential_settle(events_a, events_b, 0.1e-6, (2.4e-6, 3.9e-6), 5, 100e-9)
     grid = np.linspace(0.3e-6, 3e-6, 270001)
     error = (1.7e6 * 0.2 * np.exp(-(grid - 0.3e-6) / tau_a) - 1.0e6 * 0.2 * np.exp(-(grid - 0.3e-6) / tau_b)) / 0.7e6
     expected = grid[np.nonzero(np.abs(error) > 0.01)[0][-1]] - 0.1e-6
@@ -111,22 +111,34 @@ def test_differential_settle_known(tau_a, tau_b):
 
 
 def test_differential_settle_reads_a_later_ring_later():
-    early = differential_settle(waking(1.7e6, 0.1e-6), waking(1.0e6, 0.1e-6), 0.1e-6, (2.4e-6, 3.9e-6), 5)
+    early = differential_settle(waking(1.7e6, 0.1e-6), waking(1.0e6, 0.1e-6), 0.1e-6, (2.4e-6, 3.9e-6), 5, 100e-9)
     late = differential_settle(waking(1.7e6, 0.1e-6), waking(1.0e6, 0.1e-6, start=0.8e-6), 0.1e-6,
-                               (2.4e-6, 3.9e-6), 5)
+                               (2.4e-6, 3.9e-6), 5, 100e-9)
     assert late > early + 0.4e-6
 
 
 def test_differential_settle_outside_band_at_the_end_fails():
     with pytest.raises(MeasureError, match="outside its band"):
-        differential_settle(waking(1.7e6, 2e-6), waking(1.0e6, 0.1e-6), 0.1e-6, (2.4e-6, 3.9e-6), 5)
+        differential_settle(waking(1.7e6, 2e-6), waking(1.0e6, 0.1e-6), 0.1e-6, (2.4e-6, 3.9e-6), 5, 100e-9)
 
 
 def test_settled_window_shorter_than_a_period_fails():
     with pytest.raises(MeasureError):
-        differential_settle(waking(1.7e6, 0.1e-6), waking(1.0e6, 0.1e-6), 0.1e-6, (3.2e-6, 3.9e-6), 5)
+        differential_settle(waking(1.7e6, 0.1e-6), waking(1.0e6, 0.1e-6), 0.1e-6, (3.2e-6, 3.9e-6), 5, 100e-9)
 
 
 def test_run_longer_than_a_period_fails():
     with pytest.raises(MeasureError, match="a run spans"):
         stage_frequency(waking(1.7e6, 0.1e-6), 2.4e-6, 3.9e-6, 30)
+
+
+def test_clock_period_average_removes_a_kick_but_not_a_settling():
+    # a 1% kick of one stage every 100 ns in ring A stays inside the band once
+    # averaged over 100 ns, while the 0.1 us settling is still read
+    events_a, events_b = waking(1.7e6, 0.1e-6), waking(1.0e6, 0.1e-6)
+    kicked = events_a.copy()
+    for instant in np.arange(0.35e-6, 3.9e-6, 100e-9):
+        k = np.searchsorted(kicked, instant)
+        kicked[k:] += 0.01 * (kicked[k] - kicked[k - 1])
+    plain = differential_settle(events_a, events_b, 0.1e-6, (2.4e-6, 3.9e-6), 3, 100e-9)
+    assert differential_settle(kicked, events_b, 0.1e-6, (2.4e-6, 3.9e-6), 3, 100e-9) == pytest.approx(plain, abs=20e-9)

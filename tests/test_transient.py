@@ -190,7 +190,8 @@ def fake_segments(monkeypatch, outcomes):
     def run_segment(folder, index, text):
         decks.append(text)
         start = float(text.split("segment from ")[1].split(" ns")[0]) * 1e-9
-        reached, stopped = outcomes[index]
+        length = float(text.split("\ntran ")[1].split()[1])
+        reached, stopped = outcomes(start, start + length) if callable(outcomes) else outcomes[index]
         times = np.linspace(0.0, reached - start, 5)
         names = ["time", "v(a)", "i(vdd)"]
         data = np.column_stack([times, 0.5 + 0 * times, -1e-6 + 0 * times])
@@ -206,15 +207,26 @@ def write_deck(tmp_path):
     return path
 
 
-def test_stop_restarts_at_the_finer_step_then_continues(tmp_path, monkeypatch):
-    decks = fake_segments(monkeypatch, [(40e-9, True), (42e-9, False), (100e-9, False)])
+def test_stop_restarts_before_the_stop_at_the_finer_step_then_continues(tmp_path, monkeypatch):
+    decks = fake_segments(monkeypatch, [(40e-9, True), (34e-9, False), (100e-9, False)])
     restarts, segments = transient.run(write_deck(tmp_path), tmp_path / "out.txt", tmp_path, "h", "c")
     assert restarts == [pytest.approx(40e-9)] and segments == 3
-    assert "0 1e-11" in decks[1] and "tran 5e-10 2e-09" in decks[1]
+    # the fake segment has points every 10 ns, so the last one at least 2 ns
+    # before the stop at 40 ns is at 30 ns
+    assert "segment from 30.0000 ns" in decks[1]
+    assert "0 1e-11" in decks[1] and "tran 5e-10 4e-09" in decks[1]
+    assert "segment from 34.0000 ns" in decks[2]
     assert "0 1e-09" in decks[2] and ".ic v(a)=0.5" in decks[2]
     table = np.loadtxt(tmp_path / "out.txt", skiprows=1)
     assert table[-1, 0] == pytest.approx(100e-9)
     assert np.all(np.diff(table[:, 0]) > 0)
+    assert not np.any((table[:, 0] > 30.5e-9) & (table[:, 0] < 30.9e-9))
+
+
+def test_stop_soon_after_a_start_restarts_from_that_start(tmp_path, monkeypatch):
+    decks = fake_segments(monkeypatch, [(1e-9, True), (4e-9, False), (100e-9, False)])
+    restarts, _ = transient.run(write_deck(tmp_path), tmp_path / "out.txt", tmp_path, "h", "c")
+    assert restarts == [pytest.approx(1e-9)] and "segment from 0.0000 ns" in decks[1]
 
 
 def test_segments_are_cut_at_their_length_and_leave_driven_nodes_free(tmp_path, monkeypatch):
@@ -239,13 +251,13 @@ def test_driven_node_gets_no_initial_condition(tmp_path):
 
 
 def test_second_stop_at_the_finer_step_fails(tmp_path, monkeypatch):
-    fake_segments(monkeypatch, [(40e-9, True), (40.5e-9, True)])
+    fake_segments(monkeypatch, [(40e-9, True), (31e-9, True)])
     with pytest.raises(MeasureError, match="finer step stopped again"):
         transient.run(write_deck(tmp_path), tmp_path / "out.txt", tmp_path, "h", "c")
 
 
 def test_segment_that_ends_at_its_written_stop_is_whole(tmp_path, monkeypatch):
-    fake_segments(monkeypatch, [(40.0043e-9, True), (42.0043e-9, False), (100e-9 - 1e-16, False)])
+    fake_segments(monkeypatch, [(40.0043e-9, True), (34.0043e-9, False), (100e-9 - 1e-16, False)])
     restarts, _ = transient.run(write_deck(tmp_path), tmp_path / "out.txt", tmp_path, "h", "c")
     assert restarts == [pytest.approx(40.0043e-9)]
 
@@ -257,9 +269,14 @@ def test_early_end_without_a_stop_message_fails(tmp_path, monkeypatch):
 
 
 def test_restarts_are_limited_by_count(tmp_path, monkeypatch):
-    outcomes = []
-    for k in range(transient.MOST_RESTARTS + 1):
-        outcomes += [((10 + 2.5 * k) * 1e-9, True), ((12 + 2.5 * k) * 1e-9, False)]
-    fake_segments(monkeypatch, outcomes)
+    # every run at its own step stops 3 ns in, every finer one goes through
+    def outcome(start, stop):
+        fine = stop - start < 5e-9
+        return (stop, False) if fine else (start + 3e-9, True)
+
+    decks = fake_segments(monkeypatch, outcome)
+    deck = tmp_path / "long.sp"
+    deck.write_text(DECK.replace("3610n", "1000n"))
     with pytest.raises(MeasureError, match=f"after {transient.MOST_RESTARTS} restarts"):
-        transient.run(write_deck(tmp_path), tmp_path / "out.txt", tmp_path, "h", "c")
+        transient.run(deck, tmp_path / "out.txt", tmp_path, "h", "c")
+    assert len(decks) == 2 * transient.MOST_RESTARTS + 1
