@@ -3,7 +3,6 @@
 # =============================================================================
 
 PYTHON   ?= python3
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES := numpy scipy matplotlib pytest
 
 .PHONY: all deps build test signoff convert-late budget margins check clean
@@ -38,12 +37,19 @@ build: layout
 test:
 	$(PYTHON) -m pytest -q
 
+# The core's configuration runs beside the converter's on one core of its
+# own, in the time the converter's long transients leave the other cores idle.
+CORES ?= $(shell nproc)
+
 signoff: build
 	@mkdir -p build
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
-	    tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
-	done; exit $$status
+	@signoff run signoff/core.toml -j 1 > build/core.signoff.log 2>&1 & core=$$!; \
+	    signoff run signoff/vco_adc.toml -j $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )) \
+	        | tee build/vco_adc.signoff.log; \
+	    wait $$core; cat build/core.signoff.log; status=0; \
+	    for config in core vco_adc; do \
+	        tail -n 1 build/$$config.signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
+	    done; exit $$status
 
 # The whole-converter bench with every window opened twice as late, at the
 # slowest corner, about 100 CPU-minutes.

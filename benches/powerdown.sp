@@ -63,6 +63,7 @@ tran 10n 20u 0 100n
 meas tran supply avg i(vdd) from=15u to=20u
 let supply_ua = -supply * 1e6
 echo "supply_ua = $&supply_ua"
+rusage everything
 .endc
 
 .end

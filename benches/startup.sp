@@ -83,5 +83,6 @@ print current_ratio
 let current_ratio = end_pulse / op1.op_pulse
 let branch_pct    = 100 * abs(kick_pulse) / end_pulse
 print current_ratio branch_pct
+rusage everything
 .endc
 .end

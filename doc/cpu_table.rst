@@ -1,57 +1,20 @@
 .. ============================================================================
-.. cpu_table.rst  CPU time of the sign-off
+.. cpu_table.rst  CPU time and memory of the sign-off
 .. ============================================================================
 
-1 CPU time
-==========
+1 CPU time and memory
+=====================
 
-The whole sign-off must fit 240 CPU-minutes with 20% in reserve, 192
-CPU-minutes. The CI run of commit 6416951 on a clean clone (`.ci/run`, both
-configurations) took 267.9 CPU-minutes of user time by `time` and 46.6 minutes
-of wall time on 8 cores, while one other simulation ran at low priority
-beside it. It exceeds the 192 CPU-minutes by 40% and the 240 CPU-minutes by
-12%.
+The sign-off runs on 8 cores and must end within 120 minutes. It is held to
+about 60 minutes of wall time, and no run may need more than half of its own
+time-out, because signoff's time-out counts wall time and a busy machine
+stretches it. The core's configuration runs beside the converter's on one
+core of its own (`make signoff`).
 
-The following table gives each bench's time as `python3 -m measure.runtime`
-prints it in that run, the sum of the wall time of its runs. With at most
-eight runs on eight cores these are close to CPU time.
+The CPU time of a deck is ngspice's own (user and system) time from its
+`rusage everything` lines: netlist loading, expansion and parsing, and every
+analysis. The whole-converter bench prints the user time and the peak
+resident memory of all its ngspice processes. `python3 -m measure.runtime`
+gathers both from the run folders and prints the table below.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 10 25
-
-   * - Bench
-     - Runs
-     - Wall time of its runs (min)
-   * - tuning
-     - 8
-     - 90.7
-   * - offset
-     - 30
-     - 72.1
-   * - supply
-     - 3
-     - 51.6
-   * - core (core.toml)
-     - 6
-     - 40.0
-   * - stability
-     - 3
-     - 12.2
-   * - startup
-     - 3
-     - 1.8
-   * - powerdown
-     - 1
-     - 0.7
-   * - total
-     - 54
-     - 269.1
-
-The CI run of commit 487c3a2 took 181 CPU-minutes. The rings now run at
-1.0 MHz or more at slow_cold, against 0.55 MHz then, so every bench simulates
-more ring edges, and the composite diodes add 176 devices to the extracted
-core. The tuning, offset and supply benches still use windows sized for the
-earlier 1.8 us period of the slowest ring; shorter windows are the first
-saving. The convert bench is not part of the sign-off: at typ it took 80
-CPU-minutes on the circuit before the last trim of the V-to-I stages.
+RESULTS

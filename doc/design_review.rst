@@ -268,3 +268,71 @@ README gives the figures of each run named here.
      - Record cut to the wake-up, eight samples at each full-scale input and
        a short mid-scale window. The bench stays outside the sign-off.
      - make convert, and signoff/pending.
+
+4 Review of the corners work and the drawn core
+===============================================
+
+The landed circuit, its benches and its layout script were reviewed again,
+with runs of the whole converter at each corner, a profile of its transient,
+a wake-up run of the analog path at slow_cold and tuning runs at further
+corners. The following table gives each failing case with its severity, the
+fix and the row or run that covers it. README section 1 gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The convert rows stood on the pending list with a reason that blamed
+       the sign-off tool, while the cost of the bench kept it out.
+     - serious
+     - The convert bench is in signoff/vco_adc.toml at its locked corners.
+       Its record holds the wake-up, the +FS and -FS counts and the
+       mid-scale power window, runs with KLU in segments of at most 700 ns
+       and writes only the vectors that its figures read.
+     - Rows wakeup, wakeup_fast, function, function_typ and power in CI, and
+       doc/cpu_table.rst.
+   * - The wake-up figure read the sensed current, 120 to 160 ns ahead of
+       the rings' own frequency.
+     - serious
+     - settle_us is the latest of the rail, the sensed differential current
+       and the rings' differential frequency from their own stage delays,
+       averaged over one clock period, each within 1% of settled.
+     - Rows wakeup and wakeup_fast, and the tests of the measurement.
+   * - DC windows opened 150 ns after an input step, before the differential
+       frequency had settled.
+     - moderate
+     - Every window opens after the settling measured at slow_cold and
+       covers whole periods of the slower ring. A record with every window
+       opened twice as late is kept.
+     - Rows inl, offset, offset_nominal, supply_shift, core_fmin and
+       function_typ, doc/settled_windows.rst and make convert-late.
+   * - Tails, level shifts and sinks were mirrored per stage, which is not
+       common-centroid for the way the rings sum them, and the rings sat
+       about 0.8 mm apart.
+     - moderate
+     - Each of these rows holds whole devices in the order Ap An Bp Bn with
+       a dummy at each end, so that both rings share the row's centre. The
+       rings sit side by side about the core's axis, ring B mirrored from
+       ring A. Halves of half the width were tried and dropped, because the
+       kit's current does not scale with width.
+     - DRC, LVS and the layout fault of signoff/core.toml, and README
+       section 1.3.
+   * - Offset at slow_cold lay within the spread of its own 30-sample
+       estimate.
+     - moderate
+     - Not changed in this pass. The 2.4% target stands for the mismatch
+       record at slow_cold and fast_hot.
+     - Row offset at typ, and the mismatch record (make mismatch), which is
+       on the pending list until it is rerun on the present circuit.
+   * - The convert bench stalled at slow_cold and neared its restart limit
+       at fast_hot.
+     - serious
+     - KLU at every corner, and a point at the middle of every enable and
+       clock edge. The remaining stops fall in the level-restore flips of
+       the tap channels and are restarted.
+     - The convert bench at its three corners in CI, with its restarts,
+       CPU time and peak memory printed.

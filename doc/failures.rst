@@ -428,6 +428,55 @@ simulations in ngspice at the corner named.
        to 0.93 V at typ, out of regulation.
      - The held current is the rail current while the rail rises through 20
        to 40% of vref during wake-up, below the rings' release.
+   * - The convert bench stalled at slow_cold in its first segment, about
+       1.5 s a Newton iteration.
+     - Sparse 1.3's pivot order fills its factors at -40 C with the whole
+       converter.
+     - `.options klu` in the convert deck. KLU cannot take .ic on a node
+       that a voltage source drives, so a restart leaves those nodes out.
+       On commit 9742bde the slow_cold run took 36.5 CPU-minutes for 3.76 us
+       with 5 restarts.
+   * - The convert bench stopped at nearly every clock edge at fast_hot,
+       0.375 ns into the rising edge.
+     - After the breakpoint at the start of each edge ngspice shrinks its
+       step and then doubles it, so the step had grown back to 0.25 ns by
+       the middle of the edge, where the clock buffers switch.
+     - Each enable and clock edge has a point at its middle. The stops then
+       left the clock edges, but did not go away: 16 restarts in 3.76 us at
+       fast_hot, 7 at typ and 5 at slow_cold (commit 9742bde, loaded
+       machine). Each stop falls in a level-restore flip of a tap channel,
+       the node that moves most in the last accepted steps being shift_n or
+       tap_n of one channel.
+   * - A 200 ns stretch of the running converter at typ from 1214 ns,
+       restarted at other settings, stopped sooner and cost more.
+     - With a 1 ns maximum step it stopped after 50 ns (60 s), with reltol
+       1e-3 after 103 ns (102 s). The sign-off settings ran the 200 ns
+       through in 165 s.
+     - None. The bench keeps a 0.25 ns maximum step and reltol 1e-4.
+   * - A 15-channel taps block driven by ideal ring-like taps at fast_hot
+       (ff, 1.32 V, 105 C) stopped after 999 ns at a 0.25 ns maximum step
+       and after 656 ns at 1 ns.
+     - The level-restore stage fights its stacked pull-up, which a rail-level
+       gate leaves partly on at fast_hot, and the kit's models have no
+       Newton limiting.
+     - Open. A single pull-up of 0.3 by 0.26 um stopped after 313 ns, one of
+       0.3 by 0.5 um after 803 ns, and a cross-coupled shifter with a second
+       rail inverter after 303 ns in the same test. The restarts stand in.
+   * - The wake-up of the rings' differential frequency read 1.41 us at
+       slow_cold from runs of three stage delays.
+     - Single stage delays move by 1 to 3% where a clock edge or a restart
+       meets a tap edge. The clock kicks back into the taps, and the 10 ps
+       steps of a restart give other stage delays than 0.25 ns steps. A
+       restart 2 ns before the stop gave the same delays as one at the stop.
+     - The runs' frequency is averaged over one clock period. The same
+       records then read 0.61 us at typ, 0.78 us at slow_cold and 0.63 us at
+       fast_hot.
+   * - The wake-up measurement refused the slow_cold record: ring edge jumps
+       from tap 7 to tap 9.
+     - The odd taps are preset to the rail while it ramps, so they cross the
+       threshold together before the ring runs.
+     - Ring edges are read from the time the rail reaches 90% of its
+       settled value.
 
 1.6 Layout
 ----------

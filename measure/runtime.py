@@ -3,9 +3,10 @@
 # =============================================================================
 """CPU time, longest wall time and peak memory per bench, from the run folders.
 
-Every deck ends with `rusage everything`, whose netlist and analysis times are
-ngspice's own CPU time (user and system) and whose largest program size is its
-peak resident memory. The whole-converter command prints the user time and
+Every deck prints `rusage everything` at its end and before each reset, since
+a reset starts the analysis clock again. Its netlist times and the sum of its
+analysis times are ngspice's own CPU time (user and system), and its largest
+program size is the peak resident memory. The whole-converter command prints the user time and
 peak memory of all its ngspice processes as cpu_minutes and peak_memory_mb.
 Each run's command file is written when the run starts and its log when it
 ends, so their times give the run's wall time. A log without these lines is an
@@ -19,19 +20,23 @@ from pathlib import Path
 
 from . import MeasureError
 
-DECK_TIMES = ("Netlist loading time", "Subckt and Param expansion time", "Netlist parsing time",
-              "Total analysis time (seconds)")
+NETLIST_TIMES = ("Netlist loading time", "Subckt and Param expansion time", "Netlist parsing time")
+ANALYSIS_TIME = "Total analysis time (seconds)"
 VALUE = r"\s*=\s*([0-9.eE+-]+)"
 
 
 def deck_usage(text):
     """CPU seconds and peak MB of one deck run from its rusage lines."""
     seconds = 0.0
-    for name in DECK_TIMES:
+    for name in NETLIST_TIMES:
         found = re.findall(re.escape(name) + VALUE, text)
         if not found:
             raise MeasureError(f"no '{name}' line")
         seconds += float(found[-1])
+    analyses = re.findall(re.escape(ANALYSIS_TIME) + VALUE, text)
+    if not analyses:
+        raise MeasureError(f"no '{ANALYSIS_TIME}' line")
+    seconds += sum(float(value) for value in analyses)
     peak = re.findall(r"Maximum ngspice program size" + VALUE, text)
     if not peak:
         raise MeasureError("no 'Maximum ngspice program size' line")

@@ -8,11 +8,10 @@ rejected step from the diverged iterate, so one diverging step ends a run. The
 models are quasi-static, so the node voltages at an accepted time point are the
 whole state of the circuit. A new run that holds every node at those voltages
 with .ic (without uic, so that the operating point solves the models' internal
-nodes) and whose sources are shifted in time continues the old one. The last
-points accepted before a stop can already be off the circuit's path, and a
-restart from them disturbed the rings for about 100 ns, so after a stop the run
-goes back BACKOFF and restarts there with a finer maximum step for a few
-nanoseconds, then once more at its own step. A restart that stops again within its finer
+nodes) and whose sources are shifted in time continues the old one. After a
+stop the run goes back BACKOFF, so that the finer step also covers the start of
+the event that stopped it, and restarts there with a finer maximum step for a
+few nanoseconds, then once more at its own step. A restart that stops again within its finer
 steps fails the run, and so does a count of restarts above MOST_RESTARTS.
 
 A segment keeps every node of every accepted point in memory, so segments are

@@ -30,6 +30,11 @@ def test_deck_cpu_adds_netlist_and_analysis_times():
     assert deck_usage(DECK_LOG.format(analysis=50.0)) == (60.0, 300.5)
 
 
+def test_analysis_times_before_each_reset_add_up():
+    text = DECK_LOG.format(analysis=50.0) + DECK_LOG.format(analysis=20.0).replace("300.5", "280")
+    assert deck_usage(text) == (80.0, 300.5)
+
+
 def test_cpu_memory_and_longest_run_per_bench(tmp_path):
     make_run(tmp_path, "tuning", "typ", 130, DECK_LOG.format(analysis=110.0))
     make_run(tmp_path, "tuning", "slow_cold", 200, DECK_LOG.format(analysis=170.0).replace("300.5", "410"))
