@@ -77,7 +77,7 @@ clean:
 # Records outside the sign-off
 # -----------------------------------------------------------------------------
 
-.PHONY: mismatch coupling crossings
+.PHONY: mismatch coupling crossings settled
 
 RECORD_CORES ?= 2
 
@@ -88,6 +88,30 @@ mismatch: build
 # ring pull at typ, about 15 CPU-minutes
 coupling: build
 	signoff sim records/coupling.toml coupling --out build/signoff/coupling
+
+# DC windows opened twice as late (late = 2) against the sign-off's own: tuning,
+# supply and core at slow_cold and typ, offset at typ on its first
+# SETTLED_SAMPLES mismatch samples, about 75 CPU-minutes
+SETTLED_SAMPLES ?= 5
+SETTLED_LIMITS  := signoff/vco_adc.limits.toml signoff/core.limits.toml
+SETTLED_OUT     ?= build/signoff/settled
+
+settled: build
+	signoff sim records/settled.toml tuning supply --corner slow_cold,typ -j $(RECORD_CORES) \
+	    --out $(SETTLED_OUT)/dc
+	signoff sim records/settled.toml tuning supply --corner slow_cold,typ --at late=2 \
+	    -j $(RECORD_CORES) --out $(SETTLED_OUT)/dc_late
+	signoff sim records/settled.toml offset --corner typ --samples $(SETTLED_SAMPLES) \
+	    -j $(RECORD_CORES) --out $(SETTLED_OUT)/offset
+	signoff sim records/settled.toml offset --corner typ --samples $(SETTLED_SAMPLES) --at late=2 \
+	    -j $(RECORD_CORES) --out $(SETTLED_OUT)/offset_late
+	signoff sim records/settled_core.toml core --corner slow_cold,typ -j $(RECORD_CORES) \
+	    --out $(SETTLED_OUT)/core
+	signoff sim records/settled_core.toml core --corner slow_cold,typ --at late=2 \
+	    -j $(RECORD_CORES) --out $(SETTLED_OUT)/core_late
+	@status=0; for part in dc offset core; do \
+	    $(PYTHON) -m measure.moved $(SETTLED_OUT)/$$part $(SETTLED_OUT)/$${part}_late $(SETTLED_LIMITS) || status=1; \
+	done; exit $$status
 
 # shortest bench of each block at the four crossings, about 75 CPU-minutes
 crossings: build

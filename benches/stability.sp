@@ -52,7 +52,12 @@ xsheet sheet_top 0 0 rppd w=1u l=1000u
 * keeps the operating point.
 vinj  fb rail_out dc 0 ac 1
 
-.options method=gear reltol=1e-4
+* At slow_cold, with the rings stopped, gmin and source stepping of the AC
+* operating point failed and ngspice fell back to its transient operating
+* point. 1e12 ohm from every node to ground (1 pA at 1 V) lets dynamic gmin
+* stepping converge at every corner. The rail, the load current and the
+* phase margins then moved by less than 1 uV, 0.1 nA and 0.001 deg.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set wr_singlescale
@@ -111,6 +116,7 @@ foreach index 1 2 3
   echo "$name: rail $&rail V, bias pgate $&pgate V and ngate $&ngate V, pass gate $&drive V"
   echo "$name: load rppd of $microns um carries $&carried_ua uA"
   echo "load_{$name}_ua = $&target_ua"
+  print v(vdd) v(vref) v(en) v(ring_en) v(rail_out) carried_ua target_ua > stability_{$name}_op.txt
 
   ac dec 40 100 1g
   let loop = -v(rail_out) / v(fb)

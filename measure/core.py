@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import MeasureError
-from .post import SETTLE, WAKE_LIMIT, note, report, ring_frequencies, windows_after
+from .post import WAKE_OPEN, dc_windows, note, report, ring_frequencies
 from .wave import read
 
 RUNS = (("core_plus.txt", 200.0), ("core_minus.txt", -200.0))
@@ -18,7 +18,7 @@ def lowest_frequency(folder):
     every = []
     for name, wanted in RUNS:
         table = read(Path(folder) / name)
-        points = ring_frequencies(table, windows_after(table, SETTLE, WAKE_LIMIT))
+        points = ring_frequencies(table, dc_windows(table, WAKE_OPEN))
         if [vid for vid, _, _ in points] != [wanted]:
             raise MeasureError(f"{name} needs one window at {wanted:+.0f} mV, found {points}")
         vid, fa, fb = points[0]

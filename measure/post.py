@@ -26,11 +26,25 @@ WAKE = 1.2e-6
 WAKE_LIMIT = 1.0e-6
 SETTLED_SPAN = 500e-9
 SETTLE = 150e-9
-SUPPLY_SETTLE = 300e-9
 SENSE_OHMS = 10e3
 LOADS = ("plus", "minus", "held")
+RUNNING_TOLERANCE = 0.01
 DECIMATOR_BUDGET_UW = 50.0
 VDD_RANGE = (1.0799, 1.3201)
+
+# DC windows
+# Each window opens once ring A minus ring B is within 0.1% of span at the
+# corners measured (measure.settling on the benches' own records) and runs to
+# the end of its input plateau. The deck parameter late stretches every
+# opening alike, and signoff hands it to this script as SIGNOFF_LATE.
+WAKE_OPEN = 1.2e-6
+MID_WAKE_OPEN = 0.9e-6
+STEP_OPEN = 0.7e-6
+FULL_STEP_OPEN = 0.9e-6
+
+# The offset bench's +FS window only scales the offset, so an error of 1% of
+# span there moves the figure by 2% of its own value.
+SCALE_OPEN = 0.55e-6
 
 # register input lags the tap by its inverter and level shifter
 DETECT_LATENCY = 3e-9
@@ -80,14 +94,38 @@ def ring_events(table, ring, start):
     return transitions(table.x[keep], waves, THRESHOLD, HYSTERESIS)
 
 
-def windows_after(table, settle, wake=WAKE):
-    """Measurement windows, one per input plateau, the first after wake-up."""
-    woken = enable_time(table) + wake
+def lateness():
+    text = os.environ.get("SIGNOFF_LATE", "1")
+    try:
+        late = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_LATE is not a number: {text!r}") from None
+    if late < 1:
+        raise MeasureError(f"SIGNOFF_LATE of {late} would open windows before the input settles")
+    return late
+
+
+def dc_windows(table, wake, step=None, late=None):
+    """One window per input plateau, to the plateau's end.
+
+    The first window opens wake after the enable, every later one step after
+    its own input step, both stretched by late.
+    """
+    late = lateness() if late is None else late
+    woken = enable_time(table)
     windows = []
     for start, stop, vid in plateaus(table):
-        begin = max(start + settle, woken)
-        if stop - begin > 0:
-            windows.append((begin, stop, vid))
+        if stop <= woken:
+            continue
+        if not windows:
+            begin = woken + late * wake
+        elif step is None:
+            raise MeasureError("this bench expects one input plateau after the enable")
+        else:
+            begin = start + late * step
+        if begin >= stop:
+            raise MeasureError(f"the plateau at {vid:+.0f} mV ends {1e6 * (begin - stop):.3f} us before its window opens")
+        windows.append((begin, stop, vid))
     return windows
 
 
@@ -112,7 +150,7 @@ def note(text):
 
 def tuning(folder):
     table = read(folder / "tuning.txt")
-    points = ring_frequencies(table, windows_after(table, SETTLE))
+    points = ring_frequencies(table, dc_windows(table, WAKE_OPEN, STEP_OPEN))
     inputs = [vid for vid, _, _ in points]
     if inputs != sorted(inputs) or len(inputs) != 9 or inputs[0] != -200 or inputs[-1] != 200:
         raise MeasureError(f"tuning inputs are not nine steps from -200 to +200 mV: {inputs}")
@@ -128,7 +166,7 @@ def tuning(folder):
 
 def offset(folder):
     table = read(folder / "offset.txt")
-    points = ring_frequencies(table, windows_after(table, SETTLE, WAKE_LIMIT))
+    points = ring_frequencies(table, dc_windows(table, MID_WAKE_OPEN, SCALE_OPEN))
     if [vid for vid, _, _ in points] != [0.0, 200.0]:
         raise MeasureError("offset bench needs a mid-scale window then a +FS window")
     middle = points[0][1] - points[0][2]
@@ -139,7 +177,7 @@ def offset(folder):
 
 def supply(folder):
     table = read(folder / "supply.txt")
-    windows = windows_after(table, SUPPLY_SETTLE)
+    windows = dc_windows(table, WAKE_OPEN, FULL_STEP_OPEN)
     points = ring_frequencies(table, windows)
     if [vid for vid, _, _ in points] != [200.0, -200.0] * 3:
         raise MeasureError("supply bench needs three pairs of +FS and -FS windows")
@@ -228,6 +266,42 @@ def convert(folder):
     report("supply_uw", converter + DECIMATOR_BUDGET_UW)
 
 
+def printed_values(path):
+    """Scalars that ngspice's print wrote to a file, one `name = value` a line."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text().splitlines():
+        if "=" not in line:
+            continue
+        name, text = (part.strip() for part in line.split("=", 1))
+        try:
+            values[name.lower()] = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} = {text!r} is not a number") from None
+    return values
+
+
+def running_point(path, load):
+    """The AC operating point must be the running one: en up, rings held, rail and load at target."""
+    values = printed_values(path)
+    names = ("v(vdd)", "v(vref)", "v(en)", "v(ring_en)", "v(rail_out)", "carried_ua", "target_ua")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: {', '.join(missing)} not printed")
+    vdd, reference = values["v(vdd)"], values["v(vref)"]
+    rail, carried, target = values["v(rail_out)"], values["carried_ua"], values["target_ua"]
+    if values["v(en)"] < (1 - RUNNING_TOLERANCE) * vdd or values["v(ring_en)"] > RUNNING_TOLERANCE * vdd:
+        raise MeasureError(f"{load}: the AC point has en at {values['v(en)']:.3f} V and ring_en at "
+                           f"{values['v(ring_en)']:.3f} V, not en up with the rings held")
+    if abs(rail - reference) > RUNNING_TOLERANCE * reference:
+        raise MeasureError(f"{load}: the AC point's rail is {rail:.4f} V against vref {reference:.4f} V")
+    if abs(carried - target) > RUNNING_TOLERANCE * abs(target):
+        raise MeasureError(f"{load}: the AC point's load carries {carried:.3f} uA against {target:.3f} uA")
+    report(f"ac_rail_{load}_v", rail)
+    report(f"ac_load_{load}_ua", carried)
+
+
 def stability(folder):
     table = read(folder / "stability.txt")
     start = enable_time(table)
@@ -239,6 +313,7 @@ def stability(folder):
 
     margins = []
     for load in LOADS:
+        running_point(folder / f"stability_{load}_op.txt", load)
         gain = read(folder / f"stability_{load}.txt")
         margin = phase_margin(gain.x, gain["loop_real"] + 1j * gain["loop_imag"])
         report(f"phase_margin_{load}_deg", margin)

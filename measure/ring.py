@@ -43,12 +43,14 @@ def crossings(time, value, level, hysteresis):
     return np.array(times), np.array(directions, dtype=int)
 
 
-def transitions(time, taps, level, hysteresis):
+def transitions(time, taps, level, hysteresis, start_up=False):
     """Merged, time-ordered transitions of a single-edge ring.
 
     taps holds one waveform per stage in ring order. The edge must walk the taps
     one stage at a time with alternating direction; anything else (a lost or
-    doubled edge, or several edges circulating) raises MeasureError.
+    doubled edge, or several edges circulating) raises MeasureError. With
+    start_up, the burst of preset taps before the ring's release is dropped,
+    as long as it ends before the ring has run one whole period.
     """
     if len(taps) != STAGES:
         raise MeasureError(f"a ring has {STAGES} taps, got {len(taps)}")
@@ -62,6 +64,15 @@ def transitions(time, taps, level, hysteresis):
     times = np.array([event[0] for event in events])
     stage = np.array([event[1] for event in events])
     direction = np.array([event[2] for event in events])
+
+    if start_up:
+        walks = (np.diff(stage) % STAGES == 1) | (np.diff(stage) % STAGES == STAGES - 1)
+        breaks = np.nonzero(~walks | (direction[1:] == direction[:-1]))[0]
+        if breaks.size and (np.diff(np.concatenate(([-1], breaks))) <= PER_PERIOD).all():
+            first = breaks[-1] + 1
+            times, stage, direction = times[first:], stage[first:], direction[first:]
+        if times.size < 2:
+            raise MeasureError("ring shows fewer than two transitions after its start")
 
     step = (stage[1] - stage[0]) % STAGES
     if step not in (1, STAGES - 1):

@@ -4,12 +4,13 @@
 import numpy as np
 import pytest
 
-from measure import MeasureError, core
+from measure import MeasureError, core, post
 from ringwave import RAIL, events_of, tap_waves, write_table
 
 VDD = 1.2
 VCM = 0.8
-STOP = 2.75e-6
+# the window opens WAKE_OPEN after en and holds one period of the slowest ring
+STOP = 100e-9 + post.WAKE_OPEN + 1.6e-6
 FREQUENCIES = {("a", 200): 1.30e6, ("b", 200): 0.70e6, ("a", -200): 0.66e6, ("b", -200): 1.25e6}
 
 

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import post, transient
+from measure import MeasureError, post, transient
+from measure.wave import read
 from ringwave import RAIL, events_of, tap_waves, write_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,10 +58,24 @@ def figures(capsys, bench, folder):
             for line in out.splitlines() if " = " in line and not line.startswith("#")}
 
 
+WINDOW = 1.0e-6
+DC_ENABLE = 100e-9
+
+
+def timeline(inputs, wake, step, late=1.0, window=WINDOW):
+    """Input schedule and record length of a deck whose windows open late times later."""
+    edge = DC_ENABLE + late * wake + window
+    schedule = [(0.0, inputs[0])]
+    for vid in inputs[1:]:
+        schedule.append((edge, vid))
+        edge += late * step + window
+    return schedule, edge
+
+
 def test_tuning_figures(tmp_path, capsys):
     inputs = np.linspace(-200, 200, 9)
-    schedule = [(0.0, inputs[0])] + [(2.6e-6 + 1.3e-6 * k, vid) for k, vid in enumerate(inputs[1:])]
-    folder = record(tmp_path, "tuning", schedule, 2.6e-6 + 1.3e-6 * 8)
+    schedule, stop = timeline(inputs, post.WAKE_OPEN, post.STEP_OPEN)
+    folder = record(tmp_path, "tuning", schedule, stop)
     found = figures(capsys, "tuning", folder)
 
     difference = np.array([ring_a(v) - ring_b(v) for v in inputs])
@@ -73,7 +88,8 @@ def test_tuning_figures(tmp_path, capsys):
 
 
 def test_offset_sign_and_size(tmp_path, capsys):
-    folder = record(tmp_path, "offset", [(0.0, 0.0), (2.9e-6, 200.0)], 4.6e-6)
+    schedule, stop = timeline([0.0, 200.0], post.MID_WAKE_OPEN, post.SCALE_OPEN)
+    folder = record(tmp_path, "offset", schedule, stop)
     found = figures(capsys, "offset", folder)
     middle = ring_a(0) - ring_b(0)
     full = ring_a(200) - ring_b(200)
@@ -83,28 +99,29 @@ def test_offset_sign_and_size(tmp_path, capsys):
 
 def test_supply_shift_of_a_known_gain_step(tmp_path, capsys):
     # ring a runs 0.5% fast once the supply has stepped up by 100 mV
+    steps, stop = timeline([200.0, -200.0] * 3, post.WAKE_OPEN, post.FULL_STEP_OPEN)
+
     def supply(time):
-        return np.where(time < 4.6e-6, VDD, np.where(time < 8.5e-6, VDD + 0.1, VDD - 0.1))
+        return np.where(time < steps[2][0], VDD, np.where(time < steps[4][0], VDD + 0.1, VDD - 0.1))
 
     def stepped(vid, time):
         return ring_a(vid) * np.where(supply(time) > VDD + 0.05, 1.005, 1.0)
 
-    steps = [(0.0, 200.0), (2.9e-6, -200.0), (4.6e-6, 200.0), (6.5e-6, -200.0), (8.5e-6, 200.0), (10.4e-6, -200.0)]
-    folder = record(tmp_path, "supply", steps, 12.3e-6, supply=supply, law_a=stepped)
+    folder = record(tmp_path, "supply", steps, stop, supply=supply, law_a=stepped)
     found = figures(capsys, "supply", folder)
     span = (ring_a(200) - ring_b(200)) - (ring_a(-200) - ring_b(-200))
     assert found["shift_pct"] == pytest.approx(100 * 0.005 * ring_a(200) / span, rel=2e-2)
 
 
 def test_supply_outside_its_range_fails(tmp_path, capsys):
-    steps = [(0.0, 200.0), (2.9e-6, -200.0), (4.6e-6, 200.0), (6.5e-6, -200.0), (8.5e-6, 200.0), (10.4e-6, -200.0)]
-    folder = record(tmp_path, "supply", steps, 12.3e-6, supply=lambda t: np.where(t < 4.6e-6, VDD, 1.42))
+    steps, stop = timeline([200.0, -200.0] * 3, post.WAKE_OPEN, post.FULL_STEP_OPEN)
+    folder = record(tmp_path, "supply", steps, stop, supply=lambda t: np.where(t < steps[2][0], VDD, 1.42))
     assert post.main(["post", "supply", str(folder)]) == 1
     assert "outside its range" in capsys.readouterr().err
 
 
 def test_garbled_record_fails(tmp_path, capsys):
-    folder = record(tmp_path, "offset", [(0.0, 0.0), (2.9e-6, 200.0)], 4.6e-6)
+    folder = record(tmp_path, "offset", *timeline([0.0, 200.0], post.MID_WAKE_OPEN, post.SCALE_OPEN))
     text = (folder / "offset.txt").read_text().splitlines()
     text[500] = text[500].replace("e", "x", 1)
     (folder / "offset.txt").write_text("\n".join(text))
@@ -228,11 +245,19 @@ def rail_record(folder, rail):
                 [time, rail(time), np.where(time > 100e-9, VDD, 0.0), np.full_like(time, VDD)])
 
 
+def operating_point(folder, load, en=VDD, ring_en=0.0, rail=0.8487, carried=14.01, target=14.04):
+    """The scalars that the stability deck prints at each AC operating point."""
+    lines = [f"v(vdd) = {VDD:.7e}", f"v(vref) = {0.85:.7e}", f"v(en) = {en:.7e}", f"v(ring_en) = {ring_en:.7e}",
+             f"v(rail_out) = {rail:.7e}", f"carried_ua = {carried:.7e}", f"target_ua = {target:.7e}"]
+    (folder / f"stability_{load}_op.txt").write_text("\n".join(lines) + "\n")
+
+
 def loop_tables(folder, second_poles):
     """Two-pole loop gains, one table per load, unity gain near 3 MHz."""
     frequency = np.logspace(2, 9, 281)
     s = 2j * np.pi * frequency
     for load, second in second_poles.items():
+        operating_point(folder, load)
         loop = 3e3 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * second)))
         write_table(folder / f"stability_{load}.txt", ["frequency", "loop_real", "loop_imag"],
                     [frequency, loop.real, loop.imag])
@@ -262,11 +287,97 @@ def test_stability_margin_is_the_worst_load(tmp_path, capsys):
 def test_stability_without_a_load_table_fails(tmp_path, capsys):
     rail_record(tmp_path, awake)
     loop_tables(tmp_path, {"plus": 20e6, "minus": 20e6})
+    operating_point(tmp_path, "held")
     assert post.main(["post", "stability", str(tmp_path)]) == 1
     assert "stability_held.txt" in capsys.readouterr().err
+
+
+def test_stability_without_its_operating_point_fails(tmp_path, capsys):
+    rail_record(tmp_path, awake)
+    loop_tables(tmp_path, {"plus": 20e6, "minus": 20e6, "held": 5e6})
+    (tmp_path / "stability_plus_op.txt").unlink()
+    assert post.main(["post", "stability", str(tmp_path)]) == 1
+    assert "stability_plus_op.txt: no such file" in capsys.readouterr().err
 
 
 def test_stability_rail_never_settling_fails(tmp_path, capsys):
     rail_record(tmp_path, lambda time: 0.85 + 0.05 * np.sin(2 * np.pi * 1e6 * time))
     loop_tables(tmp_path, {"plus": 20e6, "minus": 20e6, "held": 5e6})
     assert post.main(["post", "stability", str(tmp_path)]) == 1
+
+
+# -----------------------------------------------------------------------------
+# DC windows
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("late", [1.0, 2.0])
+def test_windows_open_after_their_steps(tmp_path, monkeypatch, late):
+    inputs = [-200.0, -150.0, -100.0]
+    schedule, stop = timeline(inputs, post.WAKE_OPEN, post.STEP_OPEN, late=late)
+    table = read(record(tmp_path, "tuning", schedule, stop) / "tuning.txt")
+    monkeypatch.setenv("SIGNOFF_LATE", str(late))
+    windows = post.dc_windows(table, post.WAKE_OPEN, post.STEP_OPEN)
+    assert [vid for _, _, vid in windows] == inputs
+    assert windows[0][0] == pytest.approx(DC_ENABLE + late * post.WAKE_OPEN, abs=2e-9)
+    for (begin, end, _), (start, _) in zip(windows[1:], schedule[1:]):
+        assert begin == pytest.approx(start + late * post.STEP_OPEN, abs=2e-9)
+    assert [end - begin for begin, end, _ in windows] == pytest.approx([WINDOW] * 3, abs=5e-9)
+
+
+def test_window_past_its_plateau_fails(tmp_path, monkeypatch):
+    schedule, stop = timeline([-200.0, -150.0], post.WAKE_OPEN, post.STEP_OPEN)
+    table = read(record(tmp_path, "tuning", schedule, stop) / "tuning.txt")
+    monkeypatch.setenv("SIGNOFF_LATE", "2")
+    with pytest.raises(MeasureError, match="before its window opens"):
+        post.dc_windows(table, post.WAKE_OPEN, post.STEP_OPEN)
+
+
+@pytest.mark.parametrize("text", ["two", "0.5"])
+def test_bad_lateness_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_LATE", text)
+    with pytest.raises(MeasureError, match="SIGNOFF_LATE"):
+        post.lateness()
+
+
+def test_lagging_ring_read_after_it_settles(tmp_path, capsys):
+    """Ring A lags each step by 150 ns, which a window opened 150 ns after its step reads as 0.3% of span."""
+    inputs = np.linspace(-200, 200, 9)
+    schedule, stop = timeline(inputs, post.WAKE_OPEN, post.STEP_OPEN)
+    starts = np.array([start for start, _ in schedule])
+
+    def lagging(vid, time):
+        index = np.searchsorted(starts, time, side="right") - 1
+        before = inputs[np.maximum(index - 1, 0)]
+        weight = np.exp(-(time - starts[index]) / 150e-9)
+        return ring_a(vid) + weight * (ring_a(before) - ring_a(vid))
+
+    found = figures(capsys, "tuning", record(tmp_path, "tuning", schedule, stop, law_a=lagging))
+    difference = np.array([ring_a(v) - ring_b(v) for v in inputs])
+    assert found["offset_pct"] == pytest.approx(100 * difference[4] / (difference[-1] - difference[0]), abs=0.02)
+
+
+def test_stability_prints_its_running_point(tmp_path, capsys):
+    rail_record(tmp_path, awake)
+    loop_tables(tmp_path, {"plus": 20e6, "minus": 20e6, "held": 5e6})
+    found = figures(capsys, "stability", tmp_path)
+    assert found["ac_rail_held_v"] == pytest.approx(0.8487)
+    assert found["ac_load_plus_ua"] == pytest.approx(14.01)
+
+
+@pytest.mark.parametrize("point", [dict(en=0.0, rail=0.0, carried=0.0), dict(ring_en=VDD), dict(rail=0.80),
+                                   dict(carried=13.5)])
+def test_stability_at_another_point_fails(tmp_path, capsys, point):
+    rail_record(tmp_path, awake)
+    loop_tables(tmp_path, {"plus": 20e6, "minus": 20e6, "held": 5e6})
+    operating_point(tmp_path, "minus", **point)
+    assert post.main(["post", "stability", str(tmp_path)]) == 1
+    assert "minus: the AC point" in capsys.readouterr().err
+
+
+def test_stability_garbled_point_fails(tmp_path, capsys):
+    rail_record(tmp_path, awake)
+    loop_tables(tmp_path, {"plus": 20e6, "minus": 20e6, "held": 5e6})
+    path = tmp_path / "stability_held_op.txt"
+    path.write_text(path.read_text().replace("v(en) = ", "v(en) = x"))
+    assert post.main(["post", "stability", str(tmp_path)]) == 1
+    assert "not a number" in capsys.readouterr().err

@@ -76,3 +76,28 @@ def test_phase_counts_transitions():
     assert counted == pytest.approx(1e-6 / stage_delay, rel=1e-6)
     with pytest.raises(MeasureError, match="outside"):
         phase(events, 2.95e-6)
+
+
+def preset_burst(time):
+    """Odd taps rising together at the rail's ramp, then the ring's release at 0.3 us."""
+    events, taps = transition_times(1.8e6, 0.3e-6, 2.9e-6)
+    waves = tap_waves(TIME, events, taps)
+    for tap in range(1, 15, 2):
+        waves[tap] = np.where(time < 0.2e-6 + tap * 1e-10, 0.0, waves[tap])
+    return waves
+
+
+def test_start_up_burst_is_dropped():
+    waves = preset_burst(TIME)
+    with pytest.raises(MeasureError):
+        transitions(TIME, waves, RAIL / 2, RAIL / 10)
+    events = transitions(TIME, waves, RAIL / 2, RAIL / 10, start_up=True)
+    assert events[0] == pytest.approx(0.3e-6, abs=1e-9)
+    assert frequency(events) == pytest.approx(1.8e6, rel=1e-4)
+
+
+def test_break_after_a_running_period_still_fails():
+    waves = preset_burst(TIME)
+    waves[6] = np.where(TIME > 1.5e-6, 0.0, waves[6])
+    with pytest.raises(MeasureError):
+        transitions(TIME, waves, RAIL / 2, RAIL / 10, start_up=True)
