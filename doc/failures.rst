@@ -428,6 +428,29 @@ simulations in ngspice at the corner named.
        to 0.93 V at typ, out of regulation.
      - The held current is the rail current while the rail rises through 20
        to 40% of vref during wake-up, below the rings' release.
+   * - The DC windows of the tuning, offset, supply and core benches read
+       the rings before they had settled. At slow_cold the tuning bench gave
+       INL of 0.174% of span and an offset of -0.089%, against 0.119% and
+       0.028% from windows opened after settling.
+     - Each window opened 150 ns after its input step (300 ns in the supply
+       bench), sized by the tuning current, while ring A minus ring B takes
+       0.56 to 0.81 us after a step and 1.08 us after en to come within 0.1%
+       of span (measure.settling on the benches' own records).
+     - Every window opens past the settling of its step kind at every corner
+       measured and holds 1.1 periods of the slower ring at slow_cold (1.2
+       at typ in the offset bench). Opened twice as late, no figure moves by
+       a tenth of its limit (Settled DC windows, section 1.3).
+   * - At slow_cold the stability bench's AC operating points converged only
+       through ngspice's transient fallback, six times a run.
+     - With the rings stopped, dynamic and true gmin stepping and source
+       stepping all failed at -40 C. typ and fast_hot converged by dynamic
+       gmin stepping. The cause was not isolated.
+     - rshunt of 1e12 ohm on every node. Dynamic gmin stepping then converges
+       at every corner, the rail, load current and phase margin move by less
+       than 1 uV, 0.1 nA and 0.001 deg, and the slow_cold run takes 87
+       CPU-seconds instead of 152. The post also checks that each AC point has en up,
+       ring_en low, the rail within 1% of vref and the load within 1% of its
+       measured current, and prints the rail and load.
 
 1.6 Layout
 ----------

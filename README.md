@@ -106,6 +106,7 @@ the schematic of v2i and ring instead of the extracted core, the table says so.
 | Crossings | `make crossings`, schematic, at ss -40 C with bcs passives (1.08 V), ff 105 C 1.08 V with wcs passives, ss 105 C (1.08 V) and ff -40 C (1.32 V), on the circuit before the last trim of the V-to-I stages, stopped before its last benches | INL 0.135 to 0.273% of span, ring range 1.50 to 3.16 MHz, stability 71.8 to 98.0 deg at all four crossings; supply_shift 0.143 and 0.242% at the two crossings that finished; startup and powerdown not run; not rerun on the present circuit (listed) |
 | Half step, tuning bench | typ, vcm 0.77 V, maximum step 1 ns (sign-off run) and 0.5 ns, present circuit | INL 0.146 and 0.148% of span, fmin 1.6367 and 1.6378 MHz, fmax 2.5185 and 2.5217 MHz, offset_nominal -0.112 and -0.099% |
 | Offset budget | `make budget`, typ, schematic (doc/offset.rst) | sigma of 0.73% of span from the kit's coefficients, led by the ring diodes (0.38%), starving NMOS (0.29%) and mirror outputs (0.29%) |
+| Settled DC windows | `make settled`, every DC window opened twice as late (late = 2): tuning, supply and core at slow_cold and typ, offset at typ on 5 of its 30 samples | every figure moved by less than a tenth of its limit, the most the offset row's mean - 3 sigma (0.166% of span, 55% of a tenth); Settled DC windows, section 1.3 |
 | Saturation margins | `make margins`, every corner, schematic | least mirror margin 31 mV at typ, 61 mV at slow_cold, -17 mV at fast_hot and -24 mV at fast_hot_low (the tail driver's copy); the pair keeps 45 mV at fast_hot_low |
 
 Every figure of the half-step record moved by less than a tenth of its limit, so the tuning bench
@@ -124,6 +125,27 @@ an LVS match (`signoff run signoff/core.toml --only drc,lvs` on the present layo
 fault, one Via2 left out at a pair gate, is caught by LVS in CI. The core measures 979.4 by 181.3 um
 (177,600 um2), of which the composite units take the added length of each ring.
 doc/core_layout.png is drawn from the GDS by layout/plot.py (`make plot`).
+
+### 1.4 Settled DC windows
+
+The windows of the tuning, offset, supply and core benches open once ring A minus ring B has
+settled from the step before them (1.2 us after en, 0.7 us after a 50 mV step, 0.9 us after a
+full-scale or supply step, 0.9 and 0.55 us in the offset bench), where they opened 150 to 300 ns
+after an input step before. The stability bench's AC operating points converge by gmin stepping at
+every corner. The following table gives each row's worst figure on the decks of commit 95d3afb
+(`signoff sim` of each bench at each corner, core extracted), which the next CI run replaces in the
+table above.
+
+| Row | typ | slow_cold | fast_hot | fast_hot_low | Status |
+|---|---|---|---|---|---|
+| inl (% of span) | 0.083 | 0.119 | 0.082 | 0.096 | met |
+| ring_fmin (MHz) | 1.637 | 1.019 | 2.419 | 2.309 | met |
+| ring_fmax (MHz) | 2.537 | 1.786 | 3.403 | 3.293 | met |
+| offset_nominal (% of span) | -0.004 | 0.040 | -0.027 | 0.024 | met |
+| supply_shift (% of span) | 0.144 | 0.218 | 0.077 | | met |
+| offset (% of span, 5 of 30 samples) | 1.42 (mean -0.12, sigma 0.43) | | | | met on 5 samples |
+| stability (deg) | 77.2 | 77.8 | 83.6 | | met |
+| core_fmin (MHz), core.toml | 1.637 | 1.019 | 2.420 | | met |
 
 ## 2 Use
 
@@ -157,6 +179,7 @@ The drawn core, its picture and the records outside CI (section 1.2):
     make crossings
     make budget
     make margins
+    make settled
 
 One bench at one corner while designing:
 
