@@ -16,15 +16,16 @@ ven  en   0 pwl(0 0 50n 0 51n {vdd})
 * Mid-scale from the enable, then +FS. The mid-scale window opens 0.9 us after
 * en, once ring A minus ring B is within 0.1% of span at slow_cold and typ.
 * The +FS window only scales the offset, so it opens 0.55 us after its step,
-* when the difference is within 1% of span at slow_cold. Each window holds 1.2
+* when the difference is within 1% of span at slow_cold. Each window holds 1.6
 * periods of the slower ring at typ (1.64 MHz at +FS, 2.08 MHz at mid-scale),
-* the margin covering mismatch. late stretches every opening and keeps every
-* window, and the settled-window record runs late = 2.
+* because mismatch moved both rings alike by up to 20% over the 30 samples and
+* one window of 1.2 periods held 30 transitions. late stretches every opening
+* and keeps every window, and the settled-window record runs late = 2.
 .param late    = 1
 .param wake    = {late*0.9e-6}
 .param opening = {late*0.55e-6}
-.param t1      = {50e-9 + wake + 0.60e-6}
-.param tstop   = {t1 + opening + 0.75e-6}
+.param t1      = {50e-9 + wake + 0.80e-6}
+.param tstop   = {t1 + opening + 1.00e-6}
 
 * input through the divider's 50 kOhm
 vp   sp   0 pwl( 0 {vcm} {t1} {vcm} {t1+1e-9} {vcm+0.1})

@@ -17,7 +17,79 @@ analysis. The whole-converter bench prints the user time and the peak
 resident memory of all its ngspice processes. `python3 -m measure.runtime`
 gathers both from the run folders and prints the table below.
 
-RESULTS
+The following table gives each bench's figures in the CI run of commit 6296ef3 on a clean clone
+(`.ci/run`, 74.2 minutes of wall time, 263.3 CPU-minutes of user time by `time`), as
+`python3 -m measure.runtime build/signoff` prints them with the present code. The CPU table of
+that run itself printed no figure, because the script then also read the layout fault's LVS log.
+The core rows are the configuration signoff/core.toml, and a fault in brackets is a run of the
+planted fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 12 16 12
+
+   * - Bench
+     - Runs
+     - CPU (min)
+     - Longest run (min)
+     - Peak memory (MB)
+   * - convert
+     - 3
+     - 166.3
+     - 73.3
+     - 1530
+   * - core
+     - 6
+     - 14.7
+     - 4.8
+     - 125
+   * - offset
+     - 30
+     - 32.8
+     - 1.6
+     - 72
+   * - powerdown
+     - 1
+     - 0.5
+     - 0.5
+     - 304
+   * - stability
+     - 3
+     - 4.5
+     - 2.1
+     - 175
+   * - startup
+     - 3
+     - 0.9
+     - 0.3
+     - 28
+   * - startup (dead_startup)
+     - 3
+     - 0.8
+     - 0.3
+     - 28
+   * - supply
+     - 3
+     - 19.5
+     - 8.7
+     - 75
+   * - tuning
+     - 8
+     - 40.1
+     - 5.7
+     - 74
+   * - total
+     - 60
+     - 280.2
+     - 
+     - 
+
+The three convert runs take 59% of the CPU time and set the wall time. The
+fast_hot run alone took 73.3 minutes of wall time (17 restarts) and the typ
+run 58 minutes (10 restarts), each within half of the bench's 160-minute
+time-out. The whole run therefore ends about 14 minutes past the 60 minutes
+aimed at, and the pending list says so. Every other run took at most 8.7
+minutes, under a third of signoff's 30-minute default.
 
 1.2 Settled windows
 -------------------

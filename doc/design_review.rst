@@ -336,3 +336,10 @@ fix and the row or run that covers it. README section 1 gives the figures.
        the tap channels and are restarted.
      - The convert bench at its three corners in CI, with its restarts,
        CPU time and peak memory printed.
+   * - The stability bench's operating points converged only through
+       ngspice's transient fallback at slow_cold.
+     - moderate
+     - rshunt of 1e12 ohm lets dynamic gmin stepping converge at every
+       corner, and the post refuses an AC point that is not the running one
+       (en up, rings held, rail and load current within 1% of target).
+     - Row stability, with the rail and load current printed for each load.

@@ -53,6 +53,33 @@ simulations in ngspice at the corner named.
      - A second minimum inverter on vdd gives en_buffered, which drives both
        PMOS switches. Power-down current 0.323 uA at fast_hot (0.320 uA
        before), and start-up reaches its current at slow_cold and fast_hot.
+   * - The rings' frequency settled late at slow_cold after wake-up at +FS:
+       the difference of the two rings within 1% at 0.783 us, each ring
+       alone at 0.839 and 0.890 us, the sensed differential current at
+       0.738 us, in a wake-up check of the analog path at +FS on the circuit of commit c20ecd1 with the core extracted (a scratch bench, not kept). typ gave 0.604 us and fast_hot
+       0.644 us for the difference.
+     - The V-to-I tail gates (about 5 pF on the 6 uA driver) began to rise
+       only 110 ns after en and reached their level near 400 ns. Until then
+       the drain mirror gates, which their own wake-up burst lifts to about
+       0.65 V, came down only through the 1.5 uA sinks, both gates of a
+       stage together, so the low side's current overshot to twice its
+       value near 0.52 us. The tune nodes then followed with their own C/gm
+       of 100 to 170 ns.
+     - Open. A boost of the V-to-I bias inputs by about twice the bias
+       output for a short time after en, ended by a timer charged from a
+       small copy of the core current, gave 0.699, 0.575 and 0.691 us for
+       the rings' difference at typ, slow_cold and fast_hot in the same
+       check, so typ and fast_hot settled up to 95 ns later, and it cost
+       29 nA of power-down current at fast_hot before its timer inverter was
+       made minimum size. Timers of 35, 120 and 250 fF and one to three
+       added units gave 0.60 to 0.93 us at slow_cold and 0.44 to 0.70 us at
+       typ. Ideal current pulses into the same inputs (2 uA for 100 or
+       150 ns, 1 uA for 50 or 100 ns, 0.5 uA for 25 to 200 ns, 0.25 uA for
+       100 or 300 ns, a scratch copy) overcharged the tune nodes when long or
+       strong (0.83 to 0.87 us at slow_cold), and 0.5 uA for 75 ns gave
+       0.552 us at slow_cold but 0.688 us at typ and 0.728 us at fast_hot.
+       None is fitted, because the convert bench of the sign-off reads
+       0.78 us at slow_cold without a boost (README section 1.1).
 
 1.2 Regulator
 -------------
@@ -80,6 +107,16 @@ simulations in ngspice at the corner named.
        held rings draw about 9 uA. With the same analog path the rail
        settles to 1% 0.48 us after en at slow_cold (0.50 us before) and
        0.31 us at fast_hot (0.27 us before).
+   * - The rings were reported to run 8 to 26% fast while the rail overshot
+       during wake-up at light load.
+     - In a wake-up check of the analog path at +FS on the circuit of commit c20ecd1 with the core extracted (a scratch bench, not kept) the rail does not overshoot. Its peak is 0.8500,
+       0.8510 and 0.8502 V at typ, slow_cold and fast_hot against 0.849 V
+       settled, and at slow_cold it sags by 1.2% for about 150 ns when the
+       rings start. Each ring's first edge comes 120 to 170 ns after the
+       rail passes 0.5 V, when the rail is already at 0.82 to 0.84 V. The
+       rings' early excess (up to 27% in ring B at slow_cold) comes from
+       their tune nodes and PMOS diodes, not from the rail.
+     - None in the regulator.
 
 1.3 V-to-I stages and rings
 ---------------------------
@@ -255,6 +292,22 @@ simulations in ngspice at the corner named.
        at typ. A level shift of 3 by 1 um, tried first, shifted 60 mV more
        than the 3 um long device and left the mirror inputs 3 mV above
        saturation at slow_cold, so it was dropped.
+   * - The rings' frequency lags the sensed tuning current by 45 to 280 ns
+       after wake-up (a wake-up check of the analog path at +FS on the circuit of commit c20ecd1 with the core extracted (a scratch bench, not kept)). At typ and fast_hot the lag sets the
+       wake-up: the current settles at 0.524 and 0.362 us, the rings'
+       difference at 0.604 and 0.644 us.
+     - The drain mirrors wake with their gates at vss, and their burst lifts
+       each tune node (3.6 pF of diode, NMOS copy and fifteen starving
+       gates) past its settled voltage within 50 ns, by 0.12 to 0.17 V at
+       typ and 0.17 to 0.23 V at fast_hot. The node then relaxes with its
+       C/gm of 100 to 170 ns, so a 1% frequency takes about five of them.
+     - Open. The ring's NMOS units at 1 by 2 um instead of 1.5 by 3 um (the
+       same W/L on 0.44 of the gate) settled the rings' difference at
+       0.627, 0.845 and 0.342 us at typ, slow_cold and fast_hot in the same
+       check, but the offset budget's sigma rose from 0.73 to 0.92% of span
+       (make budget, schematic), so it was not kept. At a fixed current and
+       inversion level the tune node's C/gm times the variance of the ring's
+       own devices is fixed.
 
 1.4 Tap detectors
 -----------------

@@ -78,3 +78,15 @@ def average_power(time, current, voltage, edges, start, stop):
     inside = (time > edges[0]) & (time < edges[-1])
     grid = np.concatenate(([edges[0]], time[inside], [edges[-1]]))
     return np.trapezoid(np.interp(grid, time, power), grid) / (edges[-1] - edges[0])
+
+
+def moving_average(time, value, width, points=200):
+    """value averaged over a sliding window of length width, on an even grid, dated at each window's middle."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time[-1] - time[0] <= width:
+        raise MeasureError("the record is shorter than one averaging window")
+    step = width / points
+    grid = np.arange(time[0], time[-1], step)
+    smooth = np.convolve(np.interp(grid, time, value), np.ones(points) / points, mode="valid")
+    return grid[:smooth.size] + 0.5 * (points - 1) * step, smooth

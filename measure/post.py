@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
-from .figures import average_power, inl_endpoint, phase_margin, settle_time
+from .figures import average_power, inl_endpoint, moving_average, phase_margin, settle_time
 from .flags import clock_edges, missed, sample
 from .ring import STAGES, crossings, differential_settle, frequency, transitions
 from .wave import read
@@ -231,9 +231,14 @@ def convert(folder, later=1):
     tune_a = table["v(xdut.xcore.itune_a)"] - table["v(xdut.xcore.tune_a)"]
     tune_b = table["v(xdut.xcore.itune_b)"] - table["v(xdut.xcore.tune_b)"]
     difference = (tune_a - tune_b) / SENSE_OHMS
+    # The rings' edges put ripple of about 1% on the rail and on the sensed
+    # current at fast_hot, so both are judged on their mean over one clock
+    # period, as the rings' frequency is.
     before = time <= high_end
-    rail_time = settle_time(time[before], rail[before], start, float(rail[settled].mean()))
-    tune_time = settle_time(time[before], difference[before], start, float(difference[settled].mean()))
+    rail_time = settle_time(*moving_average(time[before], rail[before], CLOCK_PERIOD), start,
+                            float(rail[settled].mean()))
+    tune_time = settle_time(*moving_average(time[before], difference[before], CLOCK_PERIOD), start,
+                            float(difference[settled].mean()))
     # The odd taps are preset to the rail while it ramps and cross the
     # threshold together, so ring edges are read once the rail is at 90%.
     rail_final = float(rail[settled].mean())

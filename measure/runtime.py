@@ -9,7 +9,9 @@ analysis times are ngspice's own CPU time (user and system), and its largest
 program size is the peak resident memory. The whole-converter command prints the user time and
 peak memory of all its ngspice processes as cpu_minutes and peak_memory_mb.
 Each run's command file is written when the run starts and its log when it
-ends, so their times give the run's wall time. A log without these lines is an
+ends, so their times give the run's wall time. Only simulation runs are read,
+the logs in spec/BENCH/CORNER/ folders, not the DRC or LVS logs of a layout
+fault. A log without these lines is an
 error, so that a bench whose cost went unrecorded cannot pass unseen.
 """
 
@@ -55,18 +57,18 @@ def command_usage(text):
 def bench_name(log, root):
     """The bench of a run folder, with the fault's name for a planted-fault run."""
     parts = log.relative_to(root).parts
-    if "spec" not in parts:
-        raise MeasureError(f"{log}: not in a spec run folder")
     bench = parts[parts.index("spec") + 1]
-    faults = [part for part in parts[:parts.index("spec")] if part not in ("faults", "fault")]
-    return bench if len(faults) <= 1 else f"{bench} ({faults[-1]})"
+    if "faults" not in parts:
+        return bench
+    return f"{bench} ({parts[parts.index('faults') + 1]})"
 
 
 def gather(root):
     """Per bench: runs, CPU seconds, longest wall seconds and peak MB."""
     root = Path(root)
     table = defaultdict(lambda: [0, 0.0, 0.0, 0.0])
-    for log in sorted([*root.rglob("run.log"), *root.rglob("command.log")]):
+    logs = [*root.rglob("spec/*/*/run.log"), *root.rglob("spec/*/*/command.log")]
+    for log in sorted(logs):
         command = log.with_name(log.name + ".cmd")
         if not command.is_file():
             continue

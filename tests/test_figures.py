@@ -98,3 +98,20 @@ def test_average_power_over_whole_periods():
     assert power == pytest.approx(1.2 * (0.1 * 100e-6 + 0.9 * 10e-6), rel=1e-3)
     with pytest.raises(MeasureError):
         average_power(time, current, np.full_like(time, 1.2), edges, 0.21e-6, 0.29e-6)
+
+
+def test_moving_average_removes_a_clock_ripple_but_keeps_a_settling():
+    from measure.figures import moving_average
+    time = np.arange(0, 3e-6, 0.1e-9)
+    settling = 1 - np.exp(-time / 0.1e-6)
+    ripple = 0.015 * np.sin(2 * np.pi * 10e6 * time)
+    middles, smooth = moving_average(time, settling + ripple, 100e-9)
+    plain = settle_time(time, settling, 0.0, 1.0)
+    assert settle_time(middles, smooth, 0.0, 1.0) == pytest.approx(plain, abs=10e-9)
+    assert settle_time(time, settling + ripple, 0.0, 1.0) > 2.9e-6
+
+
+def test_moving_average_of_a_short_record_fails():
+    from measure.figures import moving_average
+    with pytest.raises(MeasureError, match="shorter than one averaging window"):
+        moving_average(np.linspace(0, 50e-9, 11), np.ones(11), 100e-9)

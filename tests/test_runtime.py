@@ -48,7 +48,7 @@ def test_cpu_memory_and_longest_run_per_bench(tmp_path):
 def test_fault_runs_are_listed_apart(tmp_path):
     make_run(tmp_path, "startup", "typ", 30, DECK_LOG.format(analysis=10.0))
     make_run(tmp_path, "startup", "typ", 30, DECK_LOG.format(analysis=10.0),
-             above=("vco_adc", "faults", "dead_startup"))
+             above=("vco_adc", "faults", "dead_startup", "run"))
     assert set(gather(tmp_path)) == {"startup", "startup (dead_startup)"}
 
 
@@ -68,3 +68,12 @@ def test_command_without_usage_fails(tmp_path):
 def test_no_runs_fail(tmp_path, capsys):
     assert main(["runtime", str(tmp_path)]) == 1
     assert "no run folders" in capsys.readouterr().err
+
+
+def test_a_layout_fault_log_is_not_a_simulation(tmp_path):
+    make_run(tmp_path, "core", "typ", 60, DECK_LOG.format(analysis=10.0), above=("core",))
+    fault = tmp_path / "core" / "faults" / "missing_contact"
+    fault.mkdir(parents=True)
+    (fault / "run.log.cmd").write_text("signoff lvs\n")
+    (fault / "run.log").write_text("lvs: 1 net differs\n")
+    assert set(gather(tmp_path)) == {"core"}

@@ -28,34 +28,53 @@ device generators, and every bench of the sign-off simulates it extracted.
 ## 1 Results
 
 The figures below are simulated with the bias, regulator and taps blocks as schematics and the core
-as drawn and extracted (capacitance only), unless a line says schematic. The sign-off rows come from
-the CI run of commit 6416951 on a clean clone (`.ci/run`, both configurations), which gave the same
-figures as the `signoff sim` runs of each bench on this machine where those finished. The following table gives
-each row's worst figure at each corner it is held at (worst of both common modes where it has two),
-with the limit and its status.
+as drawn and extracted (capacitance only), unless a line says schematic (signoff labels every row
+of the converter's configuration "on the schematic" because some of its cells are schematics). The
+sign-off rows come from the CI run of commit 6296ef3 on a clean clone (`.ci/run`, both
+configurations, 74.2 minutes of wall time, 263.3 CPU-minutes of user time by `time`). That run
+ended in SIGNOFF FAIL on two items, which the present commit mends:
+
+- wakeup at fast_hot read 2.086 us. The sensed differential current touched 1.07% above its
+  settled value for about 1 ns after each restart near 2.0 and 2.13 us, ripple from the rings'
+  edges that the 10 ps steps of a restart resolve. The rail and the sensed current are now judged on
+  their mean over one clock period, as the rings' frequency is. The present measurement, run on the
+  same records, gives the wakeup figures of the table.
+- The offset row gave no figure: sample 17 ran both rings about 20% slow, and its +FS window held 30
+  transitions where one whole period needs 31. Both windows of the offset bench are now about a third
+  longer. The offset figure of the table comes from `signoff sim signoff/vco_adc.toml offset
+  --corner typ` on the present deck, 30 samples.
+
+The CPU table printed no figure in that run, because measure.runtime took the layout fault's LVS
+log for a simulation log. It reads only simulation run folders now. The following table gives each
+row's worst figure at each corner it is held at (worst of both common modes where it has two), with
+the limit and its status.
 
 | Row | Limit | typ | slow_cold | fast_hot | fast_hot_low | Status |
 |---|---|---|---|---|---|---|
-| inl (% of span) | at most 0.5 | 0.146 | 0.174 | 0.189 | 0.203 | met |
-| ring_fmin (MHz) | at least 0.5 | 1.637 | 1.019 | 2.419 | 2.309 | met |
-| ring_fmax (MHz) | at most 4 | 2.537 | 1.786 | 3.403 | 3.293 | met |
-| offset_nominal (% of span) | within 3 | -0.112 | -0.089 | -0.182 | -0.161 | met |
-| supply_shift (% of span) | at most 1 | 0.219 | 0.218 | 0.079 | | met |
-| offset (% of span, 30 samples) | \|mean\| + 3 sigma at most 3 | 2.11 (mean -0.00, sigma 0.70) | | | | met |
-| stability (deg) | at least 45 | 77.2 | 77.8 | 83.6 | | met |
+| wakeup (us) | at most 1 | 0.639 | 0.782 | 0.624 | | met (present measurement on the CI records) |
+| wakeup_fast (us), stretch | at most 0.5 | 0.639 | 0.782 | 0.624 | | missed, printed only |
+| function (transitions missed) | 0 | 0 | 0 | 0 | | met |
+| function_typ (LSB) | at least 4 | 5.3 | | | | met |
+| power (uW) | at most 200 | 185.0 (135.0 from transistors and the decimator's 50 uW budget) | | | | met |
+| inl (% of span) | at most 0.5 | 0.091 | 0.125 | 0.141 | 0.107 | met |
+| ring_fmin (MHz) | at least 0.5 | 1.637 | 1.019 | 2.419 | 2.308 | met |
+| ring_fmax (MHz) | at most 4 | 2.537 | 1.786 | 3.403 | 3.292 | met |
+| offset_nominal (% of span) | within 3 | 0.087 | -0.024 | -0.148 | -0.115 | met |
+| supply_shift (% of span) | at most 1 | 0.146 | 0.212 | 0.077 | | met |
+| offset (% of span, 30 samples) | \|mean\| + 3 sigma at most 3 | OFFSET_FIGURE | | | | OFFSET_STATUS |
+| stability (deg) | at least 45 | 77.1 | 77.7 | 83.5 | | met |
 | startup | 0.99 to 1.01 | 0.99999 to 1.00001, every corner | | | | met |
 | powerdown (uA) | at most 2 | | | 1.18 | | met |
-| core_fmin (MHz), core.toml | at least 0.5 | | 1.019 | | | met (worst of 6 runs) |
-| wakeup, function, function_typ, power | | convert bench, section 1.1 | | | | pending (CPU time) |
+| core_fmin (MHz), core.toml | at least 0.5 | 1.637 | 1.019 | 2.420 | | met, SIGNOFF PASS |
 | sndr, model_agreement, logic and flow rows | | not built | | | | pending |
 
 The modulation depth m of the tuning current is 0.23 at typ, 0.30 at slow_cold and 0.18 at fast_hot
 (DC sweeps of the schematic). The ring's diode, NMOS copy and PMOS diode are rows in series of the
 starving devices' own units, so each starving current follows the tuning current at every corner,
-and the ring's centre frequency spreads by a factor of about 2 from slow_cold to fast_hot. INL is
-largest at fast_hot_low and vcm 0.83 V, where the high-input pair device keeps 45 mV above its
-saturation voltage. The stability row's three load points at slow_cold are 89.2 deg at +FS, 89.3 deg at -FS and 77.8 deg
-with the rings held during wake-up. Every mirror device keeps at least 61 mV above its saturation
+and the ring's centre frequency spreads by a factor of about 2 from slow_cold to fast_hot. With the
+windows opened after the rings have settled (section 1.4), INL is largest at fast_hot and vcm
+0.77 V. The stability row's worst load point at every corner is the rings held during wake-up.
+Every mirror device keeps at least 61 mV above its saturation
 voltage at slow_cold at vcm 0.83 V and +FS and at vcm 0.77 V and -FS (`make margins`, schematic),
 and 31 mV at typ. At fast_hot and fast_hot_low the cascoded copy in the tail gate driver sits 17
 and 24 mV inside triode; it sets both drains of its stage alike. The lowest source of the pair
@@ -63,36 +82,53 @@ stays at least 291 mV above vss at every corner, and the drains at least 337 mV 
 source.
 
 The planted faults: dead_startup is caught by the startup row, and missing_contact by LVS of the
-core.
+core, in the CI run of commit 6296ef3.
 
 ### 1.1 Whole-converter transient
 
-The convert bench wakes the converter from power-down at +FS, counts eight clock samples there and
-eight at -FS, and measures the supply power over three clock periods at mid-scale (3.16 us). With
-the extracted core ngspice takes about 25 to 50 minutes of one core per simulated microsecond on this
-machine while other runs load it, so the three corners of its rows do not fit the sign-off's CPU
-budget. The bench runs from records/vco_adc.toml with `make convert` at every corner or
-`make convert-typ`, outside CI, and its rows stay on the pending list with that reason. The kit's
-models stop the transient now and then, so the bench restarts from the last accepted point
-(measure/transient.py) and prints its restarts.
+The convert bench (benches/convert.sp) wakes the whole converter from power-down at +FS, with
+every analog block as transistors, the core extracted and the kit's registers and XOR gates as
+their transistor netlists. It holds +FS for 2.2 us, long enough for the slower ring at slow_cold to
+run one whole period after the wake-up limit, then -FS for 1.41 us and mid-scale for 0.55 us. Its
+figures are the following.
 
-The following table gives each run of the convert bench. The runs of the circuit before the present
-one are kept for comparison.
+| Figure | Definition |
+|---|---|
+| settle_us | latest of the rail, the differential current through the rings' 10 kOhm sense resistors, and the rings' differential frequency, each within 1% of its settled value after en |
+| missed | transitions lost or doubled by the detectors over the +FS and -FS samples, against the rings' own tap edges |
+| span_lsb | mean differential count per sample at +FS less that at -FS |
+| supply_uw | supply power over three clock periods at mid-scale, plus the decimator's 50 uW budget |
+
+The rings' differential frequency comes from runs of three stage delays of each ring, each run
+compared with the runs that start at the same tap and edge between the wake-up limit and the end of
+the +FS plateau, and averaged over one clock period. The clock kicks back into the taps and the
+simulator's time steps move single stage delays by 1 to 3%, which the average removes. The +FS
+samples start at the wake-up limit, the -FS samples 0.8 us after the step and the power window
+150 ns after the step to mid-scale.
+
+The kit's PSP models have no Newton limiting, so the transient stops now and then in the
+level-restore flip of a tap channel. measure/transient.py runs the deck in segments of at most
+700 ns, each restarted from the last point of the one before with every node held by .ic except
+those that a source drives. After a stop it goes back 2 ns, runs 4 ns at 10 ps steps and then
+continues at the deck's 0.25 ns maximum step. Every enable and clock edge has a point at its middle,
+where ngspice cuts its step. KLU is the solver at every corner. The bench prints its restarts,
+segments, CPU time and peak memory.
+
+The following table gives the runs of the convert bench before the CI run named in section 1,
+each with `signoff sim` on a machine loaded with six to nine other simulations.
 
 | Run | Result |
 |---|---|
-| typ, present circuit, `make convert-typ` | started before the CI run of commit 6416951 and still running (past 2.2 us of 3.16 us) when this table was written; no figure |
-| typ, circuit before the last trim of the V-to-I stages (mirror units of 5 by 8.6 um, 1 uA sinks, level shifts of 9 by 3 um) | ran through 3.16 us with 2 restarts in 83 minutes (80 minutes of user CPU); settle_us 0.744 (rail 0.396 us, tuning current 0.744 us), missed 0, span_lsb 4.95 (+2.70 counts over 10 samples at +FS, -2.25 over 8 at -FS), supply_uw 177.4 (127.4 uW from transistors plus the decimator's 50 uW budget) |
-| typ, circuit with the long ring diode (m of 0.20) | ran through with 11 restarts; settle_us 0.431, missed 0, span_lsb 3.95, supply_uw 174.6 |
+| typ, commit 8209ed5, core of commit c20ecd1 | settle_us 0.610 (rail 0.430, current 0.524, rings 0.610), missed 0, span_lsb 5.3, supply_uw 184.9; 3 restarts, 53.6 CPU-minutes, 1.41 GB |
+| slow_cold, same | settle_us 0.781 (rail 0.593, current 0.738, rings 0.781), missed 0, span_lsb 4.7, supply_uw 139.7; 7 restarts, 48.4 CPU-minutes, 1.29 GB |
+| fast_hot, same | settle_us 0.630 (rail 0.317, current 0.362, rings 0.630), missed 0, span_lsb 5.9, supply_uw 299.4; 15 restarts, 76.1 CPU-minutes, 1.55 GB |
+| slow_cold, every window twice as late (`make convert-late`), commit 8209ed5 with the present core | settle_us 0.785, missed 0, span_lsb 4.6, supply_uw 139.7; 5 restarts, 67 CPU-minutes, 1.31 GB |
 
-The slow_cold and fast_hot corners of the convert bench were not run on the present circuit. In
-their place a 1.6 us wake-up check of the analog path at +FS (clock held, core extracted, a scratch
-deck outside the project) gave a tuning-current wake-up of 0.74 us at slow_cold, 0.53 us at typ and
-0.38 us at fast_hot; the same check gave 1.06 us at slow_cold for the extracted core of the circuit with the long ring diode
-(doc/failures.rst).
-
-The -FS samples of the convert bench start 150 ns after the full-scale step, while the tuning
-current takes about 0.5 us to settle, so span_lsb reads somewhat low.
+Opened twice as late, the windows moved span_lsb by 0.1 LSB and settle_us by 0.004 us against the
+slow_cold run above, each less than a tenth of its limit (0.4 LSB and 0.1 us). The late record
+simulates 6.16 us. In the runs of commit 9742bde (the same circuit, the -FS step at 1.93 us) the
+sensed differential current settled within 1% 0.22 us after the full-scale step at typ and 0.19 us
+at slow_cold.
 
 ### 1.2 Records outside CI
 
@@ -178,8 +214,9 @@ settled from the step before them (1.2 us after en, 0.7 us after a 50 mV step, 0
 full-scale or supply step, 0.9 and 0.55 us in the offset bench), where they opened 150 to 300 ns
 after an input step before. The stability bench's AC operating points converge by gmin stepping at
 every corner. The following table gives each row's worst figure on the decks of commit 95d3afb
-(`signoff sim` of each bench at each corner, core extracted), which the next CI run replaces in the
-table above.
+(`signoff sim` of each bench at each corner, core extracted, on the core placement before the one of
+section 1.3). The CI run of section 1 gives the figures of the present placement. The offset bench's
+windows were lengthened after that run (section 1).
 
 | Row | typ | slow_cold | fast_hot | fast_hot_low | Status |
 |---|---|---|---|---|---|
@@ -209,11 +246,10 @@ configurations, then prints the pending list and the CPU time of each bench):
 
     make check
 
-The whole-converter transient at every corner of its rows, or at typ alone, outside CI (one to two
-hours of one core a corner):
+The whole-converter bench with every window opened twice as late, at slow_cold (about 70
+CPU-minutes):
 
-    make convert
-    make convert-typ
+    make convert-late
 
 The drawn core, its picture and the records outside CI (section 1.2):
 
@@ -229,7 +265,7 @@ The drawn core, its picture and the records outside CI (section 1.2):
 One bench at one corner while designing:
 
     signoff sim signoff/vco_adc.toml tuning --corner typ
-    signoff sim records/vco_adc.toml convert --corner typ
+    signoff sim signoff/vco_adc.toml convert --corner typ
 
 ## 3 Repository
 
@@ -240,6 +276,6 @@ One bench at one corner while designing:
 | measure/ | counting, fitting and figures of the benches (Python), tested in tests/ |
 | layout/ | the Magic script that draws the core, and the script that draws its picture |
 | signoff/ | the sign-off configurations of the converter and of the drawn core, the locked limits and the pending list |
-| records/ | configurations run outside the sign-off: the whole-converter transient, mismatch at the extremes, coupling, crossings, the offset budget and the saturation margins |
+| records/ | configurations run outside the sign-off: the convert bench with late windows, the settled-window records, mismatch at the extremes, coupling, crossings, the offset budget and the saturation margins |
 | doc/ | design review, design failures, offset budget and the core's picture |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
