@@ -15,7 +15,7 @@ import numpy as np
 
 from . import MeasureError
 from .post import HYSTERESIS, THRESHOLD, enable_time, plateaus, tap_names
-from .ring import PER_PERIOD, frequency, transitions
+from .ring import PER_PERIOD, frequency, stage_frequency, transitions
 from .wave import read
 
 SPAN = 10
@@ -32,27 +32,15 @@ SUPPLY_STEP = 0.05
 def span_rates(events, reference):
     """Frequency of one ring from each span of SPAN transitions.
 
-    Stage delays differ a little, so a short span is compared only with the
-    span of the same starting tap and direction inside the settled reference
-    interval (begin, end), whose whole-period frequency scales it.
+    Each span is compared with the spans of the same starting tap and
+    direction inside the settled reference interval (begin, end), whose
+    whole-period frequency scales it (measure.ring.stage_frequency).
     """
     events = np.asarray(events, dtype=float)
-    begin, end = reference
     if events.size < PER_PERIOD + SPAN + 1:
         raise MeasureError(f"{events.size} transitions are too few for span rates")
-    first = np.arange(events.size - SPAN)
-    duration = events[first + SPAN] - events[first]
-    middle = 0.5 * (events[first + SPAN] + events[first])
-    kind = first % PER_PERIOD
-    inside = (events[first] >= begin) & (events[first + SPAN] <= end)
-    typical = np.zeros(PER_PERIOD)
-    for k in range(PER_PERIOD):
-        chosen = inside & (kind == k)
-        if not chosen.any():
-            raise MeasureError("reference interval does not hold every span of a whole period")
-        typical[k] = duration[chosen].mean()
-    settled = frequency(events, begin, end)
-    return events[first], events[first + SPAN], middle, settled * typical[kind] / duration, settled
+    middle, rate = stage_frequency(events, *reference, SPAN)
+    return events[:-SPAN], events[SPAN:], middle, rate, frequency(events, *reference)
 
 
 def differential(events_a, events_b, reference, start, stop):
