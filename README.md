@@ -61,7 +61,7 @@ the limit and its status.
 | ring_fmax (MHz) | at most 4 | 2.537 | 1.786 | 3.403 | 3.292 | met |
 | offset_nominal (% of span) | within 3 | 0.087 | -0.024 | -0.148 | -0.115 | met |
 | supply_shift (% of span) | at most 1 | 0.146 | 0.212 | 0.077 | | met |
-| offset (% of span, 30 samples) | \|mean\| + 3 sigma at most 3 | OFFSET_FIGURE | | | | OFFSET_STATUS |
+| offset (% of span, 30 samples) | \|mean\| + 3 sigma at most 3 | 2.43 (mean -0.09, sigma 0.78), schematic, `signoff sim` of the lengthened deck | | | | met (not in the CI run) |
 | stability (deg) | at least 45 | 77.1 | 77.7 | 83.5 | | met |
 | startup | 0.99 to 1.01 | 0.99999 to 1.00001, every corner | | | | met |
 | powerdown (uA) | at most 2 | | | 1.18 | | met |
@@ -114,18 +114,21 @@ continues at the deck's 0.25 ns maximum step. Every enable and clock edge has a 
 where ngspice cuts its step. KLU is the solver at every corner. The bench prints its restarts,
 segments, CPU time and peak memory.
 
-The following table gives the runs of the convert bench before the CI run named in section 1,
-each with `signoff sim` on a machine loaded with six to nine other simulations.
+The following table gives the runs of the convert bench, the first three and the last with
+`signoff sim` on a machine loaded with six to nine other simulations.
 
 | Run | Result |
 |---|---|
 | typ, commit 8209ed5, core of commit c20ecd1 | settle_us 0.610 (rail 0.430, current 0.524, rings 0.610), missed 0, span_lsb 5.3, supply_uw 184.9; 3 restarts, 53.6 CPU-minutes, 1.41 GB |
 | slow_cold, same | settle_us 0.781 (rail 0.593, current 0.738, rings 0.781), missed 0, span_lsb 4.7, supply_uw 139.7; 7 restarts, 48.4 CPU-minutes, 1.29 GB |
 | fast_hot, same | settle_us 0.630 (rail 0.317, current 0.362, rings 0.630), missed 0, span_lsb 5.9, supply_uw 299.4; 15 restarts, 76.1 CPU-minutes, 1.55 GB |
+| typ, CI run of commit 6296ef3 (section 1) | settle_us 0.639 (rail 0.436, current 0.546, rings 0.639, present measurement), missed 0, span_lsb 5.3, supply_uw 185.0; 10 restarts, 54.4 CPU-minutes, 58 minutes of wall time, 1.38 GB |
+| slow_cold, same | settle_us 0.782 (rail 0.586, current 0.754, rings 0.782), missed 0, span_lsb 4.7, supply_uw 139.7; 7 restarts, 43.0 CPU-minutes, 46 minutes, 1.31 GB |
+| fast_hot, same | settle_us 0.624 (rail 0.322, current 0.331, rings 0.624; 2.086 as that run read it), missed 0, span_lsb 5.9, supply_uw 299.3; 17 restarts, 69.0 CPU-minutes, 73 minutes, 1.53 GB |
 | slow_cold, every window twice as late (`make convert-late`), commit 8209ed5 with the present core | settle_us 0.785, missed 0, span_lsb 4.6, supply_uw 139.7; 5 restarts, 67 CPU-minutes, 1.31 GB |
 
-Opened twice as late, the windows moved span_lsb by 0.1 LSB and settle_us by 0.004 us against the
-slow_cold run above, each less than a tenth of its limit (0.4 LSB and 0.1 us). The late record
+Opened twice as late, the windows moved span_lsb by 0.1 LSB and settle_us by 0.003 us against the
+slow_cold run of the CI, each less than a tenth of its limit (0.4 LSB and 0.1 us). The late record
 simulates 6.16 us. In the runs of commit 9742bde (the same circuit, the -FS step at 1.93 us) the
 sensed differential current settled within 1% 0.22 us after the full-scale step at typ and 0.19 us
 at slow_cold.
