@@ -235,13 +235,13 @@ def convert(folder, later=1):
     # current at fast_hot, so both are judged on their mean over one clock
     # period, as the rings' frequency is.
     before = time <= high_end
-    rail_time = settle_time(*moving_average(time[before], rail[before], CLOCK_PERIOD), start,
-                            float(rail[settled].mean()))
+    rail_final = float(rail[settled].mean())
+    rail_time = settle_time(*moving_average(time[before], rail[before], CLOCK_PERIOD), start, rail_final)
     tune_time = settle_time(*moving_average(time[before], difference[before], CLOCK_PERIOD), start,
                             float(difference[settled].mean()))
+
     # The odd taps are preset to the rail while it ramps and cross the
     # threshold together, so ring edges are read once the rail is at 90%.
-    rail_final = float(rail[settled].mean())
     rail_up = time[(time >= start) & (rail >= 0.9 * rail_final)]
     if rail_up.size == 0:
         raise MeasureError("the rail never reaches 90% of its settled value")
