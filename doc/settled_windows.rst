@@ -11,8 +11,8 @@ opens once ring A minus ring B has settled from the step that began the
 plateau, the enable or an input step (with a supply step in the supply bench).
 The frequency is taken from all 30 tap crossings over whole periods, so every
 window holds at least one period of the slower ring at the corner that the
-bench is sized for, with 10% to spare (20% in the offset benches, for
-mismatch). The deck parameter late stretches every opening and keeps every
+bench is sized for, with 10% to spare (60% in the offset bench and 20% in the
+mismatch record, for mismatch). The deck parameter late stretches every opening and keeps every
 window's length. The sign-off runs late = 1, and the record of section 1.3
 runs late = 2.
 
@@ -147,9 +147,9 @@ its record length before and after (late = 1).
      - 2.4 each
    * - offset
      - 0.9 us after en, 0.55 us after the +FS step
-     - 0.60 and 0.75 us, 1.2 periods at typ
+     - 0.80 and 1.00 us, 1.6 periods at typ
      - 2.85
-     - 2.85
+     - 3.30
    * - offset_long (mismatch record)
      - as offset
      - 0.85 and 1.20 us, 1.2 periods at slow_cold
@@ -260,3 +260,11 @@ after 6.78 and 6.13 kHz, and -10.98 kHz for the second, after -10.89 and
 below the 0.1% of span that the settling table resolves, and its cause was
 not isolated. The offset_nominal figures, also read at mid-scale, move by up
 to 0.065% of span.
+
+In the CI run of commit 6296ef3 the offset bench still held 0.60 and 0.75 us
+windows, and sample 17 of the 30, whose rings both ran about 20% slow, held
+30 transitions in its +FS window where one whole period needs 31. Its windows
+now hold 0.80 and 1.00 us, and `signoff sim signoff/vco_adc.toml offset
+--corner typ` gave every one of the 30 samples a figure (|mean| + 3 sigma of
+2.43% of span). The late = 2 record of the offset bench was not run again on
+these windows.
