@@ -265,6 +265,6 @@ In the CI run of commit 6296ef3 the offset bench still held 0.60 and 0.75 us
 windows, and sample 17 of the 30, whose rings both ran about 20% slow, held
 30 transitions in its +FS window where one whole period needs 31. Its windows
 now hold 0.80 and 1.00 us, and `signoff sim signoff/vco_adc.toml offset
---corner typ` gave every one of the 30 samples a figure (|mean| + 3 sigma of
-2.43% of span). The late = 2 record of the offset bench was not run again on
+--corner typ` gave every one of the 30 samples a figure (the magnitude of the
+mean plus 3 sigma is 2.43% of span). The late = 2 record of the offset bench was not run again on
 these windows.
