@@ -265,9 +265,10 @@ README gives the figures of each run named here.
      - Rows inl, ring_fmin, ring_fmax and offset_nominal at fast_hot_low.
    * - The whole-converter transient costs about twenty times its budget.
      - serious
-     - Record cut to the wake-up, eight samples at each full-scale input and
-       a short mid-scale window. The bench stays outside the sign-off.
-     - make convert, and signoff/pending.
+     - Record cut to the wake-up, a few samples at each full-scale input and
+       a short mid-scale window, in restartable segments with KLU. The bench
+       runs in the sign-off since the review of section 4.
+     - The convert bench in CI, and doc/cpu_table.rst.
 
 4 Review of the corners work and the drawn core
 ===============================================
