@@ -266,5 +266,8 @@ windows, and sample 17 of the 30, whose rings both ran about 20% slow, held
 30 transitions in its +FS window where one whole period needs 31. Its windows
 now hold 0.80 and 1.00 us, and `signoff sim signoff/vco_adc.toml offset
 --corner typ` gave every one of the 30 samples a figure (the magnitude of the
-mean plus 3 sigma is 2.43% of span). The late = 2 record of the offset bench was not run again on
-these windows.
+mean plus 3 sigma is 2.43% of span, mean -0.09%, sigma 0.78%). With every
+window opened twice as late (`signoff sim records/settled.toml offset
+--corner typ --samples 30 --at late=2`) the same 30 samples give 2.29% (mean
+-0.06%, sigma 0.74%), so the 3 sigma bounds moved by 0.14 and 0.10% of span,
+each within a tenth of the 3% limit.
