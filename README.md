@@ -145,7 +145,7 @@ the schematic of v2i and ring instead of the extracted core, the table says so.
 | Crossings | `make crossings`, schematic, at ss -40 C with bcs passives (1.08 V), ff 105 C 1.08 V with wcs passives, ss 105 C (1.08 V) and ff -40 C (1.32 V), on the circuit before the last trim of the V-to-I stages, stopped before its last benches | INL 0.135 to 0.273% of span, ring range 1.50 to 3.16 MHz, stability 71.8 to 98.0 deg at all four crossings; supply_shift 0.143 and 0.242% at the two crossings that finished; startup and powerdown not run; not rerun on the present circuit (listed) |
 | Half step, tuning bench | typ, vcm 0.77 V, maximum step 1 ns (sign-off run) and 0.5 ns, present circuit | INL 0.146 and 0.148% of span, fmin 1.6367 and 1.6378 MHz, fmax 2.5185 and 2.5217 MHz, offset_nominal -0.112 and -0.099% |
 | Offset budget | `make budget`, typ, schematic (doc/offset.rst) | sigma of 0.73% of span from the kit's coefficients, led by the ring diodes (0.38%), starving NMOS (0.29%) and mirror outputs (0.29%) |
-| Settled DC windows | `make settled`, every DC window opened twice as late (late = 2): tuning, supply and core at slow_cold and typ, offset at typ on 5 of its 30 samples | every figure moved by less than a tenth of its limit, the most the offset row's mean - 3 sigma (0.166% of span, 55% of a tenth); Settled DC windows, section 1.3 |
+| Settled DC windows | `make settled`, every DC window opened twice as late (late = 2): tuning, supply and core at slow_cold and typ, offset at typ on 5 of its 30 samples | every figure moved by less than a tenth of its limit, the most the offset row's mean - 3 sigma (0.166% of span, 55% of a tenth); on the lengthened offset windows all 30 samples at typ moved the 3 sigma bounds by 0.14 and 0.10% (2.43 to 2.29%); Settled DC windows, section 1.3 |
 | Saturation margins | `make margins`, every corner, schematic | least mirror margin 31 mV at typ, 61 mV at slow_cold, -17 mV at fast_hot and -24 mV at fast_hot_low (the tail driver's copy); the pair keeps 45 mV at fast_hot_low |
 
 Every figure of the half-step record moved by less than a tenth of its limit, so the tuning bench
