@@ -6,6 +6,7 @@
 import numpy as np
 
 from . import MeasureError
+from .figures import moving_average
 
 STAGES = 15
 PER_PERIOD = 2 * STAGES
@@ -162,14 +163,11 @@ def differential_settle(events_a, events_b, start, settled, span, average, toler
         raise MeasureError("the rings run at one frequency, a relative band is undefined")
     first = max(times_a[0], times_b[0])
     last = min(times_a[-1], times_b[-1])
-    step = average / 100
-    grid = np.arange(first, last, step)
-    points = int(round(average / step))
-    if grid.size <= points:
-        raise MeasureError("the rings run for less than one averaging window")
+    grid = np.union1d(times_a, times_b)
+    grid = grid[(grid >= first) & (grid <= last)]
     difference = np.interp(grid, times_a, hertz_a) - np.interp(grid, times_b, hertz_b)
-    smooth = np.convolve(difference, np.ones(points) / points, mode="valid")
-    middles = grid[:smooth.size] + 0.5 * (points - 1) * step
+    middles, smooth = moving_average(grid, difference, average, points=100)
+    step = average / 100
     outside = np.nonzero(np.abs(smooth - final) > tolerance * abs(final))[0]
     if outside.size and outside[-1] == smooth.size - 1:
         raise MeasureError("the differential frequency is outside its band at the end of the window")
