@@ -218,8 +218,8 @@ def convert(folder, later=1):
     vdd = float(np.median(table["v(vdd)"]))
     start = enable_time(table)
     steps = plateaus(table)
-    if [vid for _, _, vid in steps] != [200.0, -200.0, 0.0]:
-        raise MeasureError("convert bench needs +FS, -FS and mid-scale plateaus")
+    if [vid for _, _, vid in steps] not in ([200.0, -200.0], [200.0, -200.0, 0.0]):
+        raise MeasureError("convert bench needs +FS and -FS plateaus, then mid-scale or nothing")
     woken = start + later * WAKE_LIMIT
     high_end = steps[0][1]
     if high_end - SETTLED_SPAN < woken:
@@ -283,6 +283,10 @@ def convert(folder, later=1):
     report("span_lsb", means[0] - means[1])
 
     # mid-scale power over whole clock periods
+    # Supply power is a row at typ only, so the other corners' decks end at -FS.
+    if len(steps) < 3:
+        note("no mid-scale plateau, so no supply power")
+        return
     begin, stop, _ = steps[2]
     converter = 1e6 * average_power(time, -table["i(vdd)"], table["v(vdd)"], edges, begin + later * POWER_SETTLE,
                                     stop)

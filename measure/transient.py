@@ -262,9 +262,35 @@ class Plan:
     vectors: list = field(default_factory=list)
 
 
-def plan(text):
+INCLUDE = re.compile(r"^\.include\s+[\"']?([^\"'\s]+\.inc)[\"']?\s*$", re.I)
+DEEPEST = 4
+
+
+def expanded(text, root=Path("."), depth=0):
+    """Deck text with its own parts (.include of a .inc file) read in place.
+
+    A bench's shared sources and control lines sit in .inc files, so they must
+    be shifted and read with the deck's own. Cell netlists (.spice) stay
+    includes, since the sign-off supplies their models.
+    """
+    if depth > DEEPEST:
+        raise MeasureError(f"bench parts nested more than {DEEPEST} deep")
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line.strip())
+        if not match:
+            lines.append(line)
+            continue
+        path = Path(root) / match[1]
+        if not path.is_file():
+            raise MeasureError(f"{path}: included bench part not found")
+        lines += expanded(path.read_text(), root, depth + 1).splitlines()
+    return "\n".join(lines)
+
+
+def plan(text, root=Path(".")):
     """Circuit lines, tran arguments and the vectors written by wrdata."""
-    lines = joined(text)
+    lines = joined(expanded(text, root))
     if lines and not lines[0].startswith("."):
         lines = lines[1:]
     circuit, control, inside = [], [], False

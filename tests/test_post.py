@@ -147,8 +147,11 @@ SCHEDULE = [(0.0, 200.0), (2.4e-6, -200.0), (3.8e-6, 0.0)]
 
 
 def convert_record(tmp_path, drop=None, rail_tau=0.1e-6, tune_tau=0.15e-6, ring_tau=0.1e-6, enable=ENABLE,
-                   clock_start=250e-9, schedule=SCHEDULE, stop=4.4e-6, release=RELEASE):
-    """A whole-converter record whose rings start 0.3 us after enable, 20% fast, settling with ring_tau."""
+                   clock_start=250e-9, schedule=SCHEDULE, stop=4.4e-6, release=RELEASE, speed=1.0):
+    """A whole-converter record whose rings start 0.3 us after enable, 20% fast, settling with ring_tau.
+
+    speed scales both rings' frequencies, as a corner does.
+    """
     step = 1e-9
     time = np.arange(0, stop, step)
     starts = np.array([start for start, _ in schedule])
@@ -176,7 +179,7 @@ def convert_record(tmp_path, drop=None, rail_tau=0.1e-6, tune_tau=0.15e-6, ring_
     flag_columns = []
     ring_start = enable + 0.3e-6
     for ring, law in (("a", ring_a), ("b", ring_b)):
-        events, taps = events_of(lambda t: law(vid_at(t)) * (1 + 0.2 * np.exp(-(t - ring_start) / ring_tau)),
+        events, taps = events_of(lambda t: speed * law(vid_at(t)) * (1 + 0.2 * np.exp(-(t - ring_start) / ring_tau)),
                                  ring_start, time[-1])
         columns += tap_waves(time, events, taps, ramp=10e-9, level=RAIL)
         names += [f"v(xdut.tap{ring}{k})" for k in range(15)]
@@ -205,10 +208,15 @@ def test_convert_figures(tmp_path, capsys):
     assert found["supply_uw"] == pytest.approx(VDD * 100 + 50, rel=1e-3)
 
 
+# The slower ring's frequency at +FS that each corner's deck is sized for.
+DECK_SLOWEST = {"typ": 1.64e6, "slow_cold": 1.02e6, "fast_hot": 2.42e6}
+
+
+@pytest.mark.parametrize("corner", sorted(DECK_SLOWEST))
 @pytest.mark.parametrize("release", [0.45e-6, 0.74e-6])
-def test_convert_deck_timeline_gives_its_samples(tmp_path, capsys, release):
-    """The deck's own input steps, clock and length, with an early and a late reset release."""
-    plan = transient.plan((ROOT / "benches" / "convert.sp").read_text())
+def test_convert_deck_timeline_gives_its_samples(tmp_path, capsys, release, corner):
+    """Each corner's deck: its input steps, clock and length, with an early and a late reset release."""
+    plan = transient.plan((ROOT / "benches" / f"convert_{corner}.sp").read_text(), ROOT)
     sources = {line.split()[0].lower(): line for line in plan.circuit if line.lower().startswith("v")}
 
     def points(name):
@@ -216,14 +224,39 @@ def test_convert_deck_timeline_gives_its_samples(tmp_path, capsys, release):
         return transient.pwl_points(line[line.index("(") + 1:line.index(")")].split())
 
     steps = points("vp")
-    schedule = [(0.0, 200.0), (steps[2][0], -200.0), (steps[4][0], 0.0)]
+    schedule = [(0.0, 200.0), (steps[2][0], -200.0)] + ([(steps[4][0], 0.0)] if len(steps) > 4 else [])
     enable = points("ven")[1][0]
     clock = points("vclk")
     assert sources["vclk"].endswith("r=100n") and clock[-1][0] - clock[1][0] == pytest.approx(PERIOD)
     folder = convert_record(tmp_path, enable=enable, clock_start=clock[1][0] + 0.5e-9,
-                            schedule=schedule, stop=plan.stop, release=enable + release)
+                            schedule=schedule, stop=plan.stop, release=enable + release,
+                            speed=DECK_SLOWEST[corner] / ring_b(200))
     found = figures(capsys, "convert", folder)
     assert found["missed"] == 0 and found["span_lsb"] > 4
+    # supply power is a row at typ only
+    assert ("supply_uw" in found) == (corner == "typ")
+
+
+def test_convert_deck_too_short_for_the_slower_ring_fails(tmp_path):
+    """The fast_hot deck's +FS plateau holds one period of a 2.42 MHz ring, not of a 1.64 MHz one."""
+    plan = transient.plan((ROOT / "benches" / "convert_fast_hot.sp").read_text(), ROOT)
+    folder = convert_record(tmp_path, enable=50e-9, clock_start=100.5e-9, stop=plan.stop,
+                            schedule=[(0.0, 200.0), (1.7005e-6, -200.0)], release=0.5e-6,
+                            speed=1.64e6 / ring_b(200))
+    with pytest.raises(MeasureError):
+        post.convert(folder)
+
+
+def test_convert_without_mid_scale_gives_no_power(tmp_path, capsys):
+    folder = convert_record(tmp_path, schedule=SCHEDULE[:2], stop=3.9e-6)
+    found = figures(capsys, "convert", folder)
+    assert "supply_uw" not in found and found["missed"] == 0
+
+
+def test_convert_plateaus_out_of_order_fail(tmp_path):
+    folder = convert_record(tmp_path, schedule=[(0.0, 200.0), (2.4e-6, 0.0), (3.8e-6, -200.0)])
+    with pytest.raises(MeasureError, match="plateaus"):
+        post.convert(folder)
 
 
 def test_convert_rings_later_than_current(tmp_path, capsys):

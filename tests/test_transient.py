@@ -165,6 +165,31 @@ def test_plan_without_tran_fails():
         transient.plan(DECK.replace("tran 0.5n 3610n 0 1n", "op"))
 
 
+def test_plan_reads_bench_parts_in_place(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "parts.inc").write_text(
+        "* shared part\nven en 0 pwl(0 0 50n 0 51n {vdd})\n.include spice/top.spice\n"
+        ".control\nwrdata out.txt v(a)\n.endc\n")
+    deck = "title line\nvin in 0 pwl(0 0 1u 1)\n.control\ntran 0.5n 2u 0 1n\n.endc\n.include benches/parts.inc\n.end\n"
+    plan = transient.plan(deck, tmp_path)
+    assert plan.vectors == ["v(a)"] and plan.stop == pytest.approx(2e-6)
+    assert ".include spice/top.spice" in plan.circuit
+    assert transient.driven_nodes(plan.circuit) == {"in", "en"}
+    shifted = transient.shift_sources(plan.circuit, 100e-9, plan.stop)
+    assert "ven en 0 pwl(0 {vdd})" in shifted
+
+
+def test_plan_with_a_missing_bench_part_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not found"):
+        transient.plan(DECK + ".include benches/absent.inc\n", tmp_path)
+
+
+def test_plan_with_parts_that_include_each_other_fails(tmp_path):
+    (tmp_path / "loop.inc").write_text(".include loop.inc\n")
+    with pytest.raises(MeasureError, match="nested"):
+        transient.plan(DECK + ".include loop.inc\n", tmp_path)
+
+
 def test_segment_deck_holds_the_restart_point():
     plan = transient.plan(DECK)
     text = transient.deck_text(plan, "h.spice", "c.spice", 100e-9, 104e-9, 10e-12, [".ic v(a)=0.4"])

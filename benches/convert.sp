@@ -1,67 +1,0 @@
-convert bench: whole converter from power-down at +FS, then -FS and mid-scale
-*==============================================================================
-* convert.sp  Whole-circuit conversion from power-down
-*==============================================================================
-
-* supply, reference and controls
-* Every enable and clock edge has a point at its middle. ngspice cuts its time
-* step at each point, so the step is short where the gates behind the edge
-* switch. Without it the step had grown back to 0.25 ns by mid-edge, and the
-* run stopped there at nearly every clock edge at fast_hot.
-vdd  vdd  0 {vdd}
-vref vref 0 {vref}
-
-ven  en   0 pwl(0 0 50n 0 50.5n {vdd/2} 51n {vdd})
-vclk clk  0 pwl(0 0 100n 0 100.5n {vdd/2} 101n {vdd} 150n {vdd} 150.5n {vdd/2} 151n 0 200n 0)
-+ r=100n
-
-* input through the divider's 50 kOhm
-* +FS until the slower ring at slow_cold (1.02 MHz) has run one whole period
-* and three stages after the wake-up limit, from 1.05 to 2.2 us, so that its
-* settled stage delays are known. -FS for the settling of a full-scale step
-* (0.8 us at slow_cold) and five samples, then mid-scale for 150 ns and three
-* clock periods of supply power.
-vp   sp   0 pwl(0 {vcm+0.1} 2200n {vcm+0.1} 2201n {vcm-0.1} 3610n {vcm-0.1} 3611n {vcm})
-vn   sn   0 pwl(0 {vcm-0.1} 2200n {vcm-0.1} 2201n {vcm+0.1} 3610n {vcm+0.1} 3611n {vcm})
-xrp  sp   vinp 0 rppd w=1u l=190u
-xrn  sn   vinn 0 rppd w=1u l=190u
-
-* converter with the decimator's first gates
-.include benches/convert.inc
-
-* KLU: at -40 C Sparse 1.3's pivot order filled its factors, 1.5 s an iteration
-.options method=gear reltol=1e-4 klu
-
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-
-save v(vdd) i(vdd) v(en) v(clk) v(sp) v(sn) v(rst_n) v(xdut.rail) v(xdut.xcore.itune_a)
-+ v(xdut.xcore.tune_a) v(xdut.xcore.itune_b) v(xdut.xcore.tune_b) v(xdut.tapa0)
-+ v(xdut.tapa1) v(xdut.tapa2) v(xdut.tapa3) v(xdut.tapa4) v(xdut.tapa5) v(xdut.tapa6)
-+ v(xdut.tapa7) v(xdut.tapa8) v(xdut.tapa9) v(xdut.tapa10) v(xdut.tapa11) v(xdut.tapa12)
-+ v(xdut.tapa13) v(xdut.tapa14) v(xdut.tapb0) v(xdut.tapb1) v(xdut.tapb2) v(xdut.tapb3)
-+ v(xdut.tapb4) v(xdut.tapb5) v(xdut.tapb6) v(xdut.tapb7) v(xdut.tapb8) v(xdut.tapb9)
-+ v(xdut.tapb10) v(xdut.tapb11) v(xdut.tapb12) v(xdut.tapb13) v(xdut.tapb14) v(xa0)
-+ v(xa1) v(xa2) v(xa3) v(xa4) v(xa5) v(xa6) v(xa7) v(xa8) v(xa9) v(xa10) v(xa11) v(xa12)
-+ v(xa13) v(xa14) v(xb0) v(xb1) v(xb2) v(xb3) v(xb4) v(xb5) v(xb6) v(xb7) v(xb8) v(xb9)
-+ v(xb10) v(xb11) v(xb12) v(xb13) v(xb14)
-* A 1 ns maximum step let one Newton step span a whole level-restore flip,
-* which stopped the run every 20 to 50 ns at typ. At 0.25 ns it took the
-* same number of iterations and did not stop in a 100 ns test.
-tran 0.5n 4160n 0 0.25n
-wrdata convert.txt v(vdd) i(vdd) v(en) v(clk) v(sp) v(sn) v(rst_n) v(xdut.rail)
-+ v(xdut.xcore.itune_a) v(xdut.xcore.tune_a) v(xdut.xcore.itune_b)
-+ v(xdut.xcore.tune_b) v(xdut.tapa0) v(xdut.tapa1) v(xdut.tapa2) v(xdut.tapa3)
-+ v(xdut.tapa4) v(xdut.tapa5) v(xdut.tapa6) v(xdut.tapa7) v(xdut.tapa8) v(xdut.tapa9)
-+ v(xdut.tapa10) v(xdut.tapa11) v(xdut.tapa12) v(xdut.tapa13) v(xdut.tapa14)
-+ v(xdut.tapb0) v(xdut.tapb1) v(xdut.tapb2) v(xdut.tapb3) v(xdut.tapb4) v(xdut.tapb5)
-+ v(xdut.tapb6) v(xdut.tapb7) v(xdut.tapb8) v(xdut.tapb9) v(xdut.tapb10) v(xdut.tapb11)
-+ v(xdut.tapb12) v(xdut.tapb13) v(xdut.tapb14) v(xa0) v(xa1) v(xa2) v(xa3) v(xa4) v(xa5)
-+ v(xa6) v(xa7) v(xa8) v(xa9) v(xa10) v(xa11) v(xa12) v(xa13) v(xa14) v(xb0) v(xb1)
-+ v(xb2) v(xb3) v(xb4) v(xb5) v(xb6) v(xb7) v(xb8) v(xb9) v(xb10) v(xb11) v(xb12)
-+ v(xb13) v(xb14)
-.endc
-
-.end

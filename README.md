@@ -86,11 +86,15 @@ core, in the CI run of commit 6296ef3.
 
 ### 1.1 Whole-converter transient
 
-The convert bench (benches/convert.sp) wakes the whole converter from power-down at +FS, with
-every analog block as transistors, the core extracted and the kit's registers and XOR gates as
-their transistor netlists. It holds +FS for 2.2 us, long enough for the slower ring at slow_cold to
-run one whole period after the wake-up limit, then -FS for 1.41 us and mid-scale for 0.55 us. Its
-figures are the following.
+The convert bench wakes the whole converter from power-down at +FS, with every analog block as
+transistors, the core extracted and the kit's registers and XOR gates as their transistor
+netlists. Each corner has its own deck (benches/convert_typ.sp, convert_slow_cold.sp and
+convert_fast_hot.sp), which shares its sources, converter and record with the others
+(benches/convert_record.inc). +FS lasts until the corner's slower ring has run one whole period
+after the wake-up limit and five samples have been taken: 1.8 us at typ, 2.2 us at slow_cold and
+1.7 us at fast_hot. -FS follows for 1.41 us (0.8 us of settling and five samples), and only the typ
+deck adds mid-scale for 0.55 us, because supply power is a row at typ alone. The records are 3.76,
+3.66 and 3.16 us long. Its figures are the following.
 
 | Figure | Definition |
 |---|---|
@@ -141,7 +145,7 @@ the schematic of v2i and ring instead of the extracted core, the table says so.
 | Record | Run | Result |
 |---|---|---|
 | Mismatch at the extremes | `make mismatch`, 30 fixed seeds of the offset bench with long windows at slow_cold and fast_hot, schematic | slow_cold: \|mean\| + 3 sigma of 2.95% of span (mean 0.33%, sigma 0.87%), within the 3% limit of the typ row but past the 2.4% target; fast_hot not run on the present circuit (listed); the circuit before the composite ring diodes gave 2.68% at slow_cold and 2.12% at fast_hot over 28 samples |
-| Ring coupling | `make coupling`, typ, schematic | the rings did not lock while the input was held 2 mV from their offset point; the pull gives a lock range of 0.071 mV of input, against about 1 mV; slope 5.16 kHz per mV |
+| Ring coupling | `make coupling`, typ, schematic, rerun on commit dea7c59 (the present circuit) | the rings did not lock while the input was held 2 mV from their offset point; the pull gives a lock range of 0.072 mV of input (0.0719), against about 1 mV; slope 5.16 kHz per mV, pull 0.0046 kHz, ripple 0.18 kHz |
 | Crossings | `make crossings`, schematic, at ss -40 C with bcs passives (1.08 V), ff 105 C 1.08 V with wcs passives, ss 105 C (1.08 V) and ff -40 C (1.32 V), on the circuit before the last trim of the V-to-I stages, stopped before its last benches | INL 0.135 to 0.273% of span, ring range 1.50 to 3.16 MHz, stability 71.8 to 98.0 deg at all four crossings; supply_shift 0.143 and 0.242% at the two crossings that finished; startup and powerdown not run; not rerun on the present circuit (listed) |
 | Half step, tuning bench | typ, vcm 0.77 V, maximum step 1 ns (sign-off run) and 0.5 ns, present circuit | INL 0.146 and 0.148% of span, fmin 1.6367 and 1.6378 MHz, fmax 2.5185 and 2.5217 MHz, offset_nominal -0.112 and -0.099% |
 | Offset budget | `make budget`, typ, schematic (doc/offset.rst) | sigma of 0.73% of span from the kit's coefficients, led by the ring diodes (0.38%), starving NMOS (0.29%) and mirror outputs (0.29%) |
