@@ -121,6 +121,18 @@ crossings: build
 	    -j $(RECORD_CORES) --out build/signoff/crossings
 
 # -----------------------------------------------------------------------------
+# Logic
+# -----------------------------------------------------------------------------
+
+.PHONY: logic
+
+MODEL ?= model/vco_model.sv
+
+# decimator bench around the VCO model and the reset test, in Icarus
+logic:
+	$(PYTHON) -m measure.logic --model $(MODEL) --out build/logic
+
+# -----------------------------------------------------------------------------
 # Layout
 # -----------------------------------------------------------------------------
 
