@@ -21,7 +21,6 @@ module decimator (
     localparam int WIDTH   = 23;
     localparam int SHIFT   = 7;
     localparam int WAKE    = 10;
-    localparam int LATENCY = 2;
 
     // -------------------------------------------------------------------------
     // Flag counts
@@ -63,7 +62,14 @@ module decimator (
     // Integrators at the clock rate
     // -------------------------------------------------------------------------
 
+    // The three adders are chained within one clock, so the combs take each
+    // word on the edge that samples its last step, without pipeline latency.
     logic signed [WIDTH-1:0] integral1, integral2, integral3;
+    logic signed [WIDTH-1:0] next1, next2, next3;
+
+    assign next1 = integral1 + step;
+    assign next2 = integral2 + next1;
+    assign next3 = integral3 + next2;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -71,23 +77,22 @@ module decimator (
             integral2 <= '0;
             integral3 <= '0;
         end else if (run) begin
-            integral1 <= integral1 + step;
-            integral2 <= integral2 + integral1;
-            integral3 <= integral3 + integral2;
+            integral1 <= next1;
+            integral2 <= next2;
+            integral3 <= next3;
         end
 
     // -------------------------------------------------------------------------
     // Decimation phase
     // -------------------------------------------------------------------------
 
-    // integral3 lags the newest step by the two registers of the cascade, so
-    // the combs take it when phase reads LATENCY, after the last of each 64
-    // steps has reached it.
+    // tick is high through the clock before each 64th step, and opens the comb
+    // clock gate for the edge that samples that step.
     logic [5:0] phase;
     logic       tick;
     logic [1:0] words;
 
-    assign tick = run && (phase == 6'(LATENCY));
+    assign tick = run && (phase == 6'd63);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
@@ -101,8 +106,8 @@ module decimator (
             words <= '0;
             valid <= 1'b0;
         end else begin
-            valid <= tick && (words == 2'd3);
-            if (tick && words != 2'd3)
+            valid <= tick && (words == 2'd2);
+            if (tick && words != 2'd2)
                 words <= words + 2'd1;
         end
 
@@ -123,7 +128,7 @@ module decimator (
     logic signed [WIDTH-1:0] delay1, delay2, delay3;
     logic signed [WIDTH-1:0] comb1, comb2, comb3;
 
-    assign comb1 = integral3 - delay1;
+    assign comb1 = next3 - delay1;
     assign comb2 = comb1 - delay2;
     assign comb3 = comb2 - delay3;
 
@@ -134,7 +139,7 @@ module decimator (
             delay3 <= '0;
             dout   <= '0;
         end else begin
-            delay1 <= integral3;
+            delay1 <= next3;
             delay2 <= comb1;
             delay3 <= comb2;
             dout   <= comb3[WIDTH-1:SHIFT];

@@ -10,8 +10,7 @@ module decimator_tb;
     localparam int    RATIO     = 64;
     localparam int    TAPS      = 3 * RATIO - 2;
     localparam int    SHIFT     = 7;
-    localparam int    LATENCY   = 3;
-    localparam int    FIRST     = WAKE + 3 * RATIO + LATENCY;
+    localparam int    FIRST     = WAKE + 3 * RATIO;
     localparam int    REPORTS   = 10;
     localparam real   PERIOD    = 100.0;
     localparam real   AMPLITUDE = 0.19;
@@ -89,8 +88,7 @@ module decimator_tb;
     // The flags and rst_n are read at the falling edge, mid-cycle, and belong to
     // the rising edge that follows. Edge 1 is the first with rst_n high. The
     // flags of edges 1 to 10 fall in the wake hold. Word m takes the steps of
-    // edges 11 to 10 + 64 m and is due 3 edges after the last of them (two
-    // integrator registers and the output register), from word 3 on.
+    // edges 11 to 10 + 64 m and is due on the last of them, from word 3 on.
     int steps [$];
     int edge_count = 0;
     int expected   = 0;
@@ -143,7 +141,7 @@ module decimator_tb;
             end
             if (edge_count >= FIRST && (edge_count - FIRST) % RATIO == 0) begin
                 due      = 1'b1;
-                expected = reference(edge_count - WAKE - LATENCY - 1);
+                expected = reference(edge_count - WAKE - 1);
             end
         end
 
