@@ -130,7 +130,7 @@ MODEL ?= model/vco_model.sv
 
 # decimator bench around the VCO model and the reset test, in Icarus
 logic:
-	$(PYTHON) -m measure.logic --model $(MODEL) --out build/logic
+	$(PYTHON) -m measure.logic --model $(MODEL) --out build/rtl
 
 # -----------------------------------------------------------------------------
 # Layout

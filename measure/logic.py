@@ -73,7 +73,7 @@ def simulate(top, sources, folder, libraries=()):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--model", default=MODEL, help="VCO model source")
-    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/rtl"))
     arguments = parser.parse_args(argv[1:])
 
     status = 0

@@ -15,14 +15,18 @@ module decimator_tb;
     localparam real   PERIOD    = 100.0;
     localparam real   AMPLITUDE = 0.19;
     localparam real   TONE      = 5.0e3;
+    localparam real   HELD      = -0.18;
 
-    // A second, shorter wake checks that each wake starts afresh.
+    // A second, shorter wake at a held input near -FS checks that each wake
+    // starts afresh, and wraps the integrators within its first word.
     localparam int    ASLEEP    = 20;
     localparam int    AWAKE     = 2800;
     localparam int    REWAKE    = 1500;
 
     logic        clk = 1'b0;
     logic        en = 1'b0;
+    real         vid = 0.0;
+    logic        tone = 1'b1;
     logic        rst_n;
     logic [14:0] xa, xb;
     logic [15:0] word, dout;
@@ -33,6 +37,7 @@ module decimator_tb;
     vco_model model (
         .clk   (clk),
         .en    (en),
+        .vid   (vid),
         .rst_n (rst_n),
         .xa    (xa),
         .xb    (xb)
@@ -179,6 +184,7 @@ module decimator_tb;
         #1 en = 1'b1;
         repeat (AWAKE) @(posedge clk);
         #1 en = 1'b0;
+        tone = 1'b0;
         repeat (ASLEEP) @(posedge clk);
         #1 en = 1'b1;
         repeat (REWAKE) @(posedge clk);
@@ -196,6 +202,7 @@ module decimator_tb;
         $finish;
     end
 
-    always #(PERIOD) model.vid = AMPLITUDE * $sin(2.0 * 3.141592653589793 * TONE * $realtime * 1.0e-9);
+    always #(PERIOD)
+        vid = tone ? AMPLITUDE * $sin(2.0 * 3.141592653589793 * TONE * $realtime * 1.0e-9) : HELD;
 
 endmodule
