@@ -27,11 +27,9 @@ module decimator (
     // -------------------------------------------------------------------------
 
     function automatic logic [3:0] count(input logic [14:0] flags);
-        logic [3:0] total;
-        total = '0;
+        count = 4'd0;
         for (int i = 0; i < 15; i++)
-            total = total + {3'b000, flags[i]};
-        return total;
+            count = count + {3'b000, flags[i]};
     endfunction
 
     logic signed [4:0]       difference;
