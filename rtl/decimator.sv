@@ -43,8 +43,11 @@ module decimator (
     // -------------------------------------------------------------------------
 
     // The timer holds the integrators for the first 10 clocks after rst_n
-    // rises, while the analog path settles. This also drops the flags of the
-    // first clock, which the taps compare against their cleared registers.
+    // rises, while the analog path settles. The taps release rst_n two clocks
+    // after en at the earliest, so the hold never ends before 1 us after en.
+    // It also drops the flags of the first clock, which the taps compare
+    // against their cleared registers. The first valid word follows 192 clocks
+    // (19.2 us) after the hold.
     logic [3:0] wake;
     logic       run;
 
