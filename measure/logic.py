@@ -59,9 +59,10 @@ def simulate(top, sources, folder, libraries=()):
     for library in libraries:
         command += ["-l", str(library)]
     built = subprocess.run(command, capture_output=True, text=True)
-    errors = [line for line in built.stderr.splitlines() if "sorry: ifnone" not in line]
     if built.returncode != 0 or not image.is_file():
         log.write_text(built.stdout + built.stderr)
+        # the kit's models draw a harmless warning on every edge-sensitive ifnone path
+        errors = [line for line in built.stderr.splitlines() if "sorry: ifnone" not in line]
         raise MeasureError(f"{top}: iverilog failed: {' '.join(errors[-3:])}")
     ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
     log.write_text(ran.stdout + ran.stderr)
@@ -95,7 +96,7 @@ def main(argv):
     try:
         text = simulate("decimator_tb", [BENCH, arguments.model, *RTL], arguments.out, libraries)
         for line in text.splitlines():
-            if line.startswith(("check failed", "words checked", "first valid")):
+            if line.startswith(("check failed", "first valid")) or line.endswith("words checked"):
                 print(line)
         print(f"failures = {figure(text, 'failures')}")
     except MeasureError as error:

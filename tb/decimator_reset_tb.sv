@@ -102,7 +102,7 @@ module decimator_reset_tb;
 
         if (words == 0)
             $fatal(1, "no valid word within %0d clocks of release", CLOCKS + WAKE);
-        $display("words = %0d", words);
+        $display("%0d valid words", words);
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish;
     end

@@ -195,7 +195,7 @@ module decimator_tb;
             fail("rst_n never released");
         if (checked == 0)
             fail("no output words");
-        $display("words checked = %0d", checked);
+        $display("%0d words checked", checked);
         $display("first valid word at edge %0d after release (%0.1f us)", first_edge,
                  first_edge * PERIOD / 1000.0);
         $display("failures = %0d", failures);

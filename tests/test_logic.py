@@ -4,7 +4,7 @@
 import pytest
 
 from measure import MeasureError
-from measure.logic import figure, kit_models, simulate
+from measure.logic import figure, kit_models, main, simulate
 
 CASES = "tests/cases"
 
@@ -51,3 +51,9 @@ def test_fatal_simulation_fails(tmp_path):
 def test_missing_source_fails(tmp_path):
     with pytest.raises(MeasureError):
         simulate("logic_figure", [f"{CASES}/no_such_bench.sv"], tmp_path)
+
+
+def test_bench_without_its_model_fails(tmp_path, capsys):
+    status = main(["logic", "--model", f"{CASES}/no_such_model.sv", "--out", str(tmp_path)])
+    assert status == 1
+    assert "failures =" not in capsys.readouterr().out
