@@ -1,0 +1,113 @@
+.. ============================================================================
+.. decimator.rst  Sinc3 decimator of the ring flags
+.. ============================================================================
+
+1 Decimator
+===========
+
+The decimator counts the transition flags of rings A and B on every rising
+clock edge and subtracts the count of B from that of A, a step of -15 to +15.
+Three integrators at 10 MHz and three combs at the output rate form a sinc3
+filter decimating by 64, so a 16-bit two's-complement word leaves every
+6.4 us (156.25 kS/s) with a one-clock valid strobe. It is written in
+synthesisable SystemVerilog (rtl/decimator.sv) and runs from vdd_sw, so it is
+reset on every wake.
+
+The ports are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 10 MHz sample clock
+   * - rst_n
+     - input
+     - asynchronous reset, low active, released synchronously to clk by the
+       taps block
+   * - xa[14:0], xb[14:0]
+     - input
+     - transition flags of rings A and B, valid after each rising clock edge
+   * - dout[15:0]
+     - output
+     - output word, two's complement, held between strobes
+   * - valid
+     - output
+     - high for one clock after each new word
+
+The integrators and combs are 23 bits wide. The filter's gain is 64^3 = 2^18,
+so a step of at most 15 in magnitude gives a word of at most 3,932,160, within
+the 2^22 that 23 bits hold. The integrators wrap and the combs undo the wrap.
+dout is the word divided by 128 and rounded down, at most 30,720 in magnitude.
+One count of step per clock is therefore 2048 LSB of dout.
+
+2 Timing
+========
+
+The three integrator adders are chained within one clock, so each word is
+taken on the edge that samples its last step, without pipeline latency. The
+kit's latch clock gate (sg13g2_lgcp_1) passes one clock edge in 64 to the
+comb registers and dout. The flow's platform lists this cell as dont_use,
+which keeps the tools from choosing it, and Yosys keeps the instance of the
+RTL as it is. Yosys reads the RTL with read_slang or its own reader once the
+kit's Liberty is loaded, which defines the cell.
+
+The timing after reset is given in the following table, with edge 1 the first
+rising clock edge at which rst_n is high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Edges after release
+     - Event
+   * - 1 to 10
+     - wake hold, flags ignored (the flags of the first clock, which the taps
+       compare against cleared registers, reach the decimator on edge 2)
+   * - 11
+     - first step integrated
+   * - 202
+     - first valid word, 19.2 us after the hold, from steps 11 to 202
+   * - 202 + 64 k
+     - every later word
+
+The taps block releases rst_n on the second rising edge after en at the
+earliest, so the hold never ends before 1 us after en. The first two words
+after the hold are not flagged, because they still hold the cleared history
+of the combs.
+
+The outputs reach the pins through decimator_out (rtl/decimator_out.sv),
+seventeen sg13g2_and2_1 gates on vdd that hold dout and valid low while en is
+low.
+
+3 Verification
+==============
+
+The logic bench of the sign-off (`python3 -m measure.logic`) runs two Icarus
+simulations. The self-checking bench (tb/decimator_tb.sv) drives the
+decimator from the real-number VCO model, first with a 5 kHz tone of 190 mV
+for 2800 clocks and then, after a power-down, with -180 mV held for 1500
+clocks, which wraps the integrators within the first word. It keeps its own
+sinc3 reference, a 190-tap FIR of three convolved boxcars over the flags that
+it reads, and checks every word, the edge of every strobe (none before
+edge 202), the outputs in reset and power-down, and the gated outputs. The
+reset test (tb/decimator_reset_tb.sv) starts with unknown state, inputs and
+reset in power-down, asserts reset, releases it with unknown flags through the
+wake hold and counts the output bits that are ever unknown afterwards.
+
+The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Run
+     - Result
+   * - `signoff sim signoff/vco_adc.toml logic --corner typ`
+     - failures 0 (62 words), unknown_outputs 0, 2 s of CPU
+   * - Same, with the wrong_comb_delay fault applied
+     - failures 62
