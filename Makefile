@@ -124,13 +124,22 @@ crossings: build
 # Logic
 # -----------------------------------------------------------------------------
 
-.PHONY: logic
+.PHONY: logic logic-gates
 
-MODEL ?= model/vco_model.sv
+MODEL   ?= model/vco_model.sv
+LIBERTY := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 # decimator bench around the VCO model and the reset test, in Icarus
 logic:
 	$(PYTHON) -m measure.logic --model $(MODEL) --out build/rtl
+
+# the same on a Yosys netlist of kit cells, with the kit's cell models
+logic-gates:
+	@mkdir -p build/gates
+	yosys -q -l build/gates/yosys.log -p "read_liberty -lib $(LIBERTY); read_slang rtl/decimator.sv; \
+	    synth -top decimator -flatten; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
+	    opt_clean; write_verilog -noattr build/gates/decimator.v"
+	$(PYTHON) -m measure.logic --model $(MODEL) --decimator build/gates/decimator.v --out build/gates
 
 # -----------------------------------------------------------------------------
 # Layout

@@ -111,3 +111,6 @@ The results are given in the following table.
      - failures 0 (62 words), unknown_outputs 0, 2 s of CPU
    * - Same, with the wrong_comb_delay fault applied
      - failures 62
+   * - `make logic-gates`, both simulations on a Yosys netlist of kit cells
+       (typical Liberty) with the kit's cell models
+     - failures 0 (62 words), unknown_outputs 0, 12 s of CPU

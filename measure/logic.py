@@ -18,7 +18,8 @@ from pathlib import Path
 from . import MeasureError
 
 KIT_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
-RTL = ("rtl/decimator.sv", "rtl/decimator_out.sv")
+DECIMATOR = "rtl/decimator.sv"
+ISOLATION = "rtl/decimator_out.sv"
 BENCH = "tb/decimator_tb.sv"
 RESET = "tb/decimator_reset_tb.sv"
 MODEL = "model/vco_model.sv"
@@ -74,9 +75,11 @@ def simulate(top, sources, folder, libraries=()):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--model", default=MODEL, help="VCO model source")
+    parser.add_argument("--decimator", default=DECIMATOR, help="decimator source or netlist")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/rtl"))
     arguments = parser.parse_args(argv[1:])
 
+    design = [arguments.decimator, ISOLATION]
     status = 0
     try:
         libraries = kit_models(os.environ.get("PDK_ROOT"))
@@ -86,7 +89,7 @@ def main(argv):
 
     # reset test
     try:
-        text = simulate("decimator_reset_tb", [RESET, *RTL], arguments.out, libraries)
+        text = simulate("decimator_reset_tb", [RESET, *design], arguments.out, libraries)
         print(f"unknown_outputs = {figure(text, 'unknown_outputs')}")
     except MeasureError as error:
         print(f"logic: {error}", file=sys.stderr)
@@ -94,7 +97,7 @@ def main(argv):
 
     # bench around the model
     try:
-        text = simulate("decimator_tb", [BENCH, arguments.model, *RTL], arguments.out, libraries)
+        text = simulate("decimator_tb", [BENCH, arguments.model, *design], arguments.out, libraries)
         for line in text.splitlines():
             if line.startswith(("check failed", "first valid")) or line.endswith("words checked"):
                 print(line)
