@@ -1,0 +1,139 @@
+# =============================================================================
+# measure/results.py  Datasheet results table from a sign-off's values
+# =============================================================================
+"""Each row's worst figure at each corner, with its limit and margin.
+
+Run as `python3 -m measure.results VALUES_CSV LIMITS_TOML "RUN NAME" > TABLE.rst`,
+with the values.csv that `signoff run` leaves in build/signoff/NAME/spec.
+The table is written as reStructuredText for the datasheet.
+"""
+
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from . import MeasureError
+
+CORNERS = ("typ", "slow_cold", "fast_hot", "fast_hot_low")
+
+
+# -----------------------------------------------------------------------------
+# Reading
+# -----------------------------------------------------------------------------
+
+def limits(path):
+    """Rows of a limits file: name to (min, max, unit, stretch)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such limits file")
+    rows = {}
+    for spec in tomllib.loads(path.read_text()).get("spec", []):
+        if "min" not in spec and "max" not in spec:
+            raise MeasureError(f"{path}: row {spec.get('name')} has no bound")
+        rows[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""), bool(spec.get("stretch")))
+    if not rows:
+        raise MeasureError(f"{path}: no rows")
+    return rows
+
+
+def values(path):
+    """Figures of values.csv: (row, corner) to the list of values."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such values file")
+    found = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise MeasureError(f"{path}: not a values table (row, where, value)")
+        for number, line in enumerate(reader, start=2):
+            corner = (line["where"] or "").split(",")[0].strip()
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise MeasureError(f"{path}:{number}: value {line['value']!r} is not a number") from None
+            if not corner or not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: no corner or no finite value")
+            found.setdefault((line["row"], corner), []).append(value)
+    if not found:
+        raise MeasureError(f"{path}: no figures")
+    return found
+
+
+# -----------------------------------------------------------------------------
+# Worst figure and margin
+# -----------------------------------------------------------------------------
+
+def margin(value, low, high):
+    """Distance to the nearer bound, negative where the figure misses it."""
+    distances = []
+    if low is not None:
+        distances.append(value - low)
+    if high is not None:
+        distances.append(high - value)
+    return min(distances)
+
+
+def worst(figures, low, high):
+    """The figure with the least margin, and that margin."""
+    chosen = min(figures, key=lambda value: margin(value, low, high))
+    return chosen, margin(chosen, low, high)
+
+
+def bound_text(low, high):
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+
+
+def table(found, rows, run):
+    lines = [
+        f"The following table gives each row's worst figure at each corner in {run}, with the",
+        "least margin to its limit in brackets (negative where it is missed).",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Row",
+        "     - Limit",
+    ] + [f"     - {corner}" for corner in CORNERS] + ["     - Status"]
+    for name, (low, high, unit, stretch) in rows.items():
+        cells, met = [], True
+        for corner in CORNERS:
+            figures = found.get((name, corner))
+            if not figures:
+                cells.append("")
+                continue
+            value, left = worst(figures, low, high)
+            met = met and left >= 0
+            cells.append(f"{value:.4g} ({left:+.3g})")
+        if not any(cells):
+            status = "no figure in this run"
+        elif stretch:
+            status = "stretch, met" if met else "stretch, missed"
+        else:
+            status = "met" if met else "missed"
+        lines += [f"   * - {name}", f"     - {bound_text(low, high)} {unit}".rstrip()]
+        lines += [f"     - {cell}" if cell else "     -" for cell in cells]
+        lines.append(f"     - {status}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 4:
+        print('usage: python3 -m measure.results VALUES_CSV LIMITS_TOML "RUN NAME"', file=sys.stderr)
+        return 2
+    try:
+        text = table(values(argv[1]), limits(argv[2]), argv[3])
+    except MeasureError as error:
+        print(f"measure.results: {error}", file=sys.stderr)
+        return 1
+    print(".. Generated by `python3 -m measure.results`; do not edit by hand.\n")
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
