@@ -16,26 +16,25 @@ from pathlib import Path
 
 from . import MeasureError
 
-CORNERS = ("typ", "slow_cold", "fast_hot", "fast_hot_low")
-
-
 # -----------------------------------------------------------------------------
 # Reading
 # -----------------------------------------------------------------------------
 
 def limits(path):
-    """Rows of a limits file: name to (min, max, unit, stretch)."""
+    """Corner names and rows of a limits file, each row as name to (min, max, unit, stretch)."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such limits file")
+    content = tomllib.loads(path.read_text())
+    corners = [corner["name"] for corner in content.get("corner", [])]
     rows = {}
-    for spec in tomllib.loads(path.read_text()).get("spec", []):
+    for spec in content.get("spec", []):
         if "min" not in spec and "max" not in spec:
             raise MeasureError(f"{path}: row {spec.get('name')} has no bound")
         rows[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""), bool(spec.get("stretch")))
-    if not rows:
-        raise MeasureError(f"{path}: no rows")
-    return rows
+    if not rows or not corners:
+        raise MeasureError(f"{path}: no rows or no corners")
+    return corners, rows
 
 
 def values(path):
@@ -49,7 +48,8 @@ def values(path):
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise MeasureError(f"{path}: not a values table (row, where, value)")
         for number, line in enumerate(reader, start=2):
-            corner = (line["where"] or "").split(",")[0].strip()
+            where = (line["where"] or "").split(",")[0].split()
+            corner = where[0] if where else ""
             try:
                 value = float(line["value"])
             except (TypeError, ValueError):
@@ -88,7 +88,7 @@ def bound_text(low, high):
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
-def table(found, rows, run):
+def table(found, corners, rows, run):
     lines = [
         f"The following table gives each row's worst figure at each corner in {run}, with the",
         "least margin to its limit in brackets (negative where it is missed).",
@@ -98,10 +98,10 @@ def table(found, rows, run):
         "",
         "   * - Row",
         "     - Limit",
-    ] + [f"     - {corner}" for corner in CORNERS] + ["     - Status"]
+    ] + [f"     - {corner}" for corner in corners] + ["     - Status"]
     for name, (low, high, unit, stretch) in rows.items():
         cells, met = [], True
-        for corner in CORNERS:
+        for corner in corners:
             figures = found.get((name, corner))
             if not figures:
                 cells.append("")
@@ -126,7 +126,7 @@ def main(argv):
         print('usage: python3 -m measure.results VALUES_CSV LIMITS_TOML "RUN NAME"', file=sys.stderr)
         return 2
     try:
-        text = table(values(argv[1]), limits(argv[2]), argv[3])
+        text = table(values(argv[1]), *limits(argv[2]), argv[3])
     except MeasureError as error:
         print(f"measure.results: {error}", file=sys.stderr)
         return 1

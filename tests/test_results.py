@@ -6,6 +6,14 @@ import pytest
 from measure import MeasureError, results
 
 LIMITS = """
+[[corner]]
+name = "typ"
+
+[[corner]]
+name = "slow_cold"
+
+[[corner]]
+name = "fast_hot"
 [[spec]]
 name = "wakeup"
 figure = "convert.settle_us"
@@ -57,9 +65,9 @@ def test_two_sided_row_takes_the_nearer_bound():
 def test_table_gives_worst_margin_and_status(tmp_path):
     values, limits = write(tmp_path, [
         "wakeup,typ,0.64,us,schematic", "wakeup,slow_cold,0.78,us,schematic",
-        "wakeup,slow_cold,0.70,us,schematic", "ring_fmin,fast_hot,0.4,MHz,schematic",
+        "wakeup,slow_cold,0.70,us,schematic", "ring_fmin,fast_hot vcm=0.77,0.4,MHz,schematic",
         'startup,"typ, vcm 0.77",1.0,,schematic', "wakeup_fast,typ,0.64,us,schematic"])
-    text = results.table(results.values(values), results.limits(limits), "a test run")
+    text = results.table(results.values(values), *results.limits(limits), "a test run")
     rows = text.split("   * - ")[1:]
     wakeup = next(row for row in rows if row.startswith("wakeup\n"))
     assert "0.78 (+0.22)" in wakeup and "0.64 (+0.36)" in wakeup and wakeup.rstrip().endswith("- met")
