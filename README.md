@@ -144,9 +144,9 @@ the schematic of v2i and ring instead of the extracted core, the table says so.
 
 | Record | Run | Result |
 |---|---|---|
-| Mismatch at the extremes | `make mismatch`, 30 fixed seeds of the offset bench with long windows at slow_cold and fast_hot, schematic | slow_cold: \|mean\| + 3 sigma of 2.95% of span (mean 0.33%, sigma 0.87%), within the 3% limit of the typ row but past the 2.4% target; fast_hot not run on the present circuit (listed); the circuit before the composite ring diodes gave 2.68% at slow_cold and 2.12% at fast_hot over 28 samples |
+| Mismatch at the extremes | `make mismatch` on commit 8af92a1 (the present circuit), 30 fixed seeds of the offset bench with long windows at slow_cold and fast_hot, schematic | slow_cold: \|mean\| + 3 sigma of 2.90% of span (mean 0.32%, sigma 0.86%); fast_hot: 2.59% (mean 0.31%, sigma 0.76%); both within the 3% limit of the typ row and past the 2.4% target (listed) |
 | Ring coupling | `make coupling`, typ, schematic, rerun on commit dea7c59 (the present circuit) | the rings did not lock while the input was held 2 mV from their offset point; the pull gives a lock range of 0.072 mV of input (0.0719), against about 1 mV; slope 5.16 kHz per mV, pull 0.0046 kHz, ripple 0.18 kHz |
-| Crossings | `make crossings`, schematic, at ss -40 C with bcs passives (1.08 V), ff 105 C 1.08 V with wcs passives, ss 105 C (1.08 V) and ff -40 C (1.32 V), on the circuit before the last trim of the V-to-I stages, stopped before its last benches | INL 0.135 to 0.273% of span, ring range 1.50 to 3.16 MHz, stability 71.8 to 98.0 deg at all four crossings; supply_shift 0.143 and 0.242% at the two crossings that finished; startup and powerdown not run; not rerun on the present circuit (listed) |
+| Crossings | `make crossings` on commit 8af92a1 (the present circuit), schematic, at ss -40 C 1.08 V with bcs passives, ff 105 C 1.08 V with wcs passives, ss 105 C 1.08 V and ff -40 C 1.32 V | every row met at all four crossings: startup within 0.0001 of 1, stability at least 70.9 deg (ss -40 C, bcs passives), INL at most 0.115% of span, ring range 1.71 to 3.40 MHz, offset_nominal within 0.072%, supply_shift at most 0.217%, powerdown at most 0.77 uA (ff 105 C 1.08 V, wcs passives, before the decimator's gates joined the power-down bench) |
 | Half step, tuning bench | typ, vcm 0.77 V, maximum step 1 ns (sign-off run) and 0.5 ns, present circuit | INL 0.146 and 0.148% of span, fmin 1.6367 and 1.6378 MHz, fmax 2.5185 and 2.5217 MHz, offset_nominal -0.112 and -0.099% |
 | Offset budget | `make budget`, typ, schematic (doc/offset.rst) | sigma of 0.73% of span from the kit's coefficients, led by the ring diodes (0.38%), starving NMOS (0.29%) and mirror outputs (0.29%) |
 | Settled DC windows | `make settled`, every DC window opened twice as late (late = 2): tuning, supply and core at slow_cold and typ, offset at typ on 5 of its 30 samples | every figure moved by less than a tenth of its limit, the most the offset row's mean - 3 sigma (0.166% of span, 55% of a tenth); on the lengthened offset windows all 30 samples at typ moved the 3 sigma bounds by 0.14 and 0.10% (2.43 to 2.29%); Settled DC windows, section 1.3 |
