@@ -2,10 +2,11 @@
 // tb_flags.sv  Flag counts of the model at a DC input
 // =============================================================================
 
-// Prints one line a clock after rst_n rises, "count_a count_b", the number of
-// flags of each ring. The first line after release is the clock that compares
-// against cleared registers. VID is the DC input in volts and CLOCKS the
-// number of lines.
+// Prints one line a clock after rst_n rises, "count_a count_b phase_a
+// phase_b": the number of flags of each ring and each ring's phase in
+// transitions at the clock edge. The first line after release is the clock
+// that compares against cleared registers. VID is the DC input in volts and
+// CLOCKS the number of lines.
 
 `timescale 1ns / 1ps
 
@@ -27,7 +28,7 @@ module tb_flags #(
     logic        en  = 1'b0;
     logic        rst_n;
     logic [14:0] xa, xb;
-    real         vid;
+    real         vid, phase_a, phase_b;
 
     vco_model #(
         .A0(A0), .A1(A1), .A2(A2), .A3(A3),
@@ -45,7 +46,9 @@ module tb_flags #(
         wait (rst_n === 1'b1);
         repeat (CLOCKS) begin
             @(posedge clk);
-            #1 $display("%0d %0d", $countones(xa), $countones(xb));
+            phase_a = dut.phase_now(1'b0);
+            phase_b = dut.phase_now(1'b1);
+            #1 $display("%0d %0d %.6f %.6f", $countones(xa), $countones(xb), phase_a, phase_b);
         end
         $finish;
     end

@@ -95,7 +95,18 @@ module vco_model #(
     logic [14:0] tap_a, tap_b;
     real         phase_a, phase_b;
     real         frequency_a, frequency_b;
+    real         advance_a, advance_b;
+    real         step_end;
     longint      next_a, next_b;
+
+    // Ring phase in transitions at the present time, for testbenches that
+    // score the model on phase. phase_a and phase_b hold the phase at the end
+    // of the running step.
+    function automatic real phase_now(input bit ring_b);
+        real left;
+        left = (step_end - $realtime) / STEP_NS;
+        return ring_b ? phase_b - advance_b * left : phase_a - advance_a * left;
+    endfunction
 
     // Tap k after transition n (n mod 15 = k) is its start value flipped once
     // for every pass of the edge, so a scheduled toggle never depends on the
@@ -106,7 +117,7 @@ module vco_model #(
 
     initial begin : integrate
         int   step;
-        real  pull, advance_a, advance_b, time_ns;
+        real  pull, time_ns;
 
         tap_a   = START;
         tap_b   = START;
@@ -115,6 +126,9 @@ module vco_model #(
         next_a  = 0;
         next_b  = 0;
         step    = 0;
+        advance_a = 0.0;
+        advance_b = 0.0;
+        step_end  = 0.0;
 
         // Steps sit half a step off the grid, so no tap moves at a step boundary.
         #(STEP_NS / 2);
@@ -129,6 +143,8 @@ module vco_model #(
                 step    = 0;
                 frequency_a = 0.0;
                 frequency_b = 0.0;
+                advance_a   = 0.0;
+                advance_b   = 0.0;
             end else begin
                 if (step % steps_per_noise == 0) next_noise();
                 step = step + 1;
@@ -154,6 +170,7 @@ module vco_model #(
                 phase_a = phase_a + advance_a;
                 phase_b = phase_b + advance_b;
             end
+            step_end = $realtime + STEP_NS;
             #(STEP_NS);
         end
     end
