@@ -157,6 +157,37 @@ class CheckPoint:
         return (self.advance_a - self.advance_b) / (self.stop - self.begin)
 
 
+def even_phase_advance(events, begin, stop, margin=2):
+    """Phase advance in transitions from begin to stop, counted transitions
+    plus each end's fraction, with each tap's and edge's own delay taken out.
+
+    Unequal stage delays would otherwise read as phase at the window ends: up
+    to 0.2% of span over 1 us windows of the extracted core at typ. The
+    transitions in the window, and margin more at each end, are fitted as
+    t_n = t_0 + n*T + d_(n mod 30) with the d summing to zero, and d is taken
+    out of every transition before the ends are interpolated.
+    """
+    events = np.asarray(events, dtype=float)
+    inside = np.nonzero((events >= begin) & (events <= stop))[0]
+    if inside.size < PER_PERIOD + 1:
+        raise MeasureError(f"window holds {inside.size} transitions, the stage delays need {PER_PERIOD + 1}")
+    if inside[0] == 0 or inside[-1] == events.size - 1:
+        raise MeasureError("the window's ends lie outside the transitions seen")
+    first, last = max(inside[0] - margin, 0), min(inside[-1] + margin, events.size - 1)
+    index = np.arange(first, last + 1)
+    slot = index % PER_PERIOD
+    design = np.zeros((index.size + 1, 2 + PER_PERIOD))
+    design[:-1, 0] = 1.0
+    design[:-1, 1] = index - first
+    design[np.arange(index.size), 2 + slot] = 1.0
+    design[-1, 2:] = 1.0
+    solution, *_ = np.linalg.lstsq(design, np.append(events[first:last + 1] - events[first], 0.0), rcond=None)
+    even = events[first:last + 1] - solution[2 + slot]
+    if np.any(np.diff(even) <= 0):
+        raise MeasureError("transitions fall out of order once the stage delays are taken out")
+    return phase(even, stop) - phase(even, begin)
+
+
 def dc_points(table):
     """Fit points (whole-period frequencies) and check points (phase advance)."""
     windows = dc_windows(table, WAKE_OPEN, STEP_OPEN, late=1)
@@ -176,9 +207,8 @@ def dc_points(table):
             fits.append(FitPoint(vid, frequency(events["a"], begin, stop), frequency(events["b"], begin, stop),
                                  tune_a, tune_b, current_a / SENSE_OHMS, current_b / SENSE_OHMS))
         else:
-            checks.append(CheckPoint(vid, begin, stop,
-                                     phase(events["a"], stop) - phase(events["a"], begin),
-                                     phase(events["b"], stop) - phase(events["b"], begin)))
+            checks.append(CheckPoint(vid, begin, stop, even_phase_advance(events["a"], begin, stop),
+                                     even_phase_advance(events["b"], begin, stop)))
     return fits, checks
 
 

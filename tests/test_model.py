@@ -9,7 +9,8 @@ import pytest
 
 from measure import MeasureError, model
 from measure.wave import read
-from ringwave import RAIL, events_of, tap_waves, write_table
+from measure.ring import phase
+from ringwave import RAIL, events_of, tap_waves, transition_times, write_table
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -92,6 +93,21 @@ def test_check_points_score_phase_not_whole_periods(dc_table):
         assert point.rate == pytest.approx(expected, abs=5e-4 * span)
         # 1 us windows hold a fraction of a transition at each end
         assert point.advance_a % 1 != 0
+
+
+def test_stage_delays_do_not_read_as_phase():
+    skew = 1e-9 * np.array([3, -2, 5, 0, -4, 1, 2, -3, 0, 4, -1, -5, 3, 0, -3])
+    frequency = 1.7e6
+    events, _ = transition_times(frequency, 0.0, 4e-6, skew=skew)
+    begin, stop = 1.013e-6, 2.0217e-6
+    expected = 30 * frequency * (stop - begin)
+    assert model.even_phase_advance(events, begin, stop) == pytest.approx(expected, abs=1e-3)
+    # plain interpolation between transitions reads the skew as phase
+    assert abs((phase(events, stop) - phase(events, begin)) - expected) > 0.05
+    with pytest.raises(MeasureError, match="stage delays need"):
+        model.even_phase_advance(events, begin, begin + 0.5e-6)
+    with pytest.raises(MeasureError, match="outside"):
+        model.even_phase_advance(events, begin, 5e-6)
 
 
 def test_span_rate_and_swapped_rings(dc_table, tmp_path):
