@@ -63,9 +63,10 @@ test or run that covers it.
        quantization alone is twice the row.
      - moderate
      - Five inputs that are not fit points, scored as counted transitions
-       plus each ring's fractional phase at the window ends.
-     - Row model_agreement, and a planted fault that must move the model's
-       SNDR. Not built yet.
+       plus each ring's fractional phase at the window ends, read with each
+       tap's and edge's own delay taken out.
+     - Row model_agreement, and the planted fault shorted_degeneration, which
+       moves the model's SNDR through the fitted curves.
    * - An AC operating point of a ring sits at every stage's trip point and
        draws many times its running current, so the loop margin is taken at
        the wrong load.
@@ -224,8 +225,10 @@ README gives the figures of each run named here.
        nor tap kickback reaches them.
      - moderate
      - None in those benches, which keep their CPU time. The convert bench
-       and the model's agreement judge the clocked circuit.
-     - Rows function and model_agreement.
+       judges the clocked circuit. The model's agreement is taken with the
+       clock held low too, because the whole converter costs 15 to 26
+       CPU-minutes a simulated microsecond.
+     - Row function.
    * - At vcm 0.83 V and +FS a drain held by a plain PMOS diode leaves the
        pair in triode, and at vcm 0.77 V and -FS the lowest source nears the
        tails' saturation.

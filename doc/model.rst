@@ -48,8 +48,9 @@ analog path.
 1.1 Parameters
 --------------
 
-The parameters are listed in the following table. The defaults are typical
-and stand until a corner's fit replaces them.
+The parameters are listed in the following table. The defaults are the
+bench's fit at typ on the extracted core, and the bench passes each corner's
+own fit.
 
 .. list-table::
    :header-rows: 1
@@ -59,10 +60,10 @@ and stand until a corner's fit replaces them.
      - Default
      - Description
    * - A0 to A3
-     - 2.087e6, 2.25e6, 0, 0
+     - 2.101153e6, 2.206225e6, -3.504694e5, -1.018991e5
      - cubic of ring A, Hz per V to the power k
    * - B0 to B3
-     - 2.087e6, -2.25e6, 0, 0
+     - 2.101332e6, -2.217790e6, -3.577208e5, 3.835694e5
      - cubic of ring B
    * - PULL_HZ
      - 183

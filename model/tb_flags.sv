@@ -11,14 +11,14 @@
 `timescale 1ns / 1ps
 
 module tb_flags #(
-    parameter real A0      = 2.087e6,
-    parameter real A1      = 2.25e6,
-    parameter real A2      = 0.0,
-    parameter real A3      = 0.0,
-    parameter real B0      = 2.087e6,
-    parameter real B1      = -2.25e6,
-    parameter real B2      = 0.0,
-    parameter real B3      = 0.0,
+    parameter real A0      = 2.101153e6,
+    parameter real A1      = 2.206225e6,
+    parameter real A2      = -3.504694e5,
+    parameter real A3      = -1.018991e5,
+    parameter real B0      = 2.101332e6,
+    parameter real B1      = -2.217790e6,
+    parameter real B2      = -3.577208e5,
+    parameter real B3      = 3.835694e5,
     parameter real PULL_HZ = 183.0,
     parameter real VID     = 0.0,
     parameter int  CLOCKS  = 100

@@ -9,16 +9,16 @@
 `timescale 1ns / 1ps
 
 module tb_sndr #(
-    parameter real A0        = 2.087e6,
-    parameter real A1        = 2.25e6,
-    parameter real A2        = 0.0,
-    parameter real A3        = 0.0,
-    parameter real B0        = 2.087e6,
-    parameter real B1        = -2.25e6,
-    parameter real B2        = 0.0,
-    parameter real B3        = 0.0,
+    parameter real A0        = 2.101153e6,
+    parameter real A1        = 2.206225e6,
+    parameter real A2        = -3.504694e5,
+    parameter real A3        = -1.018991e5,
+    parameter real B0        = 2.101332e6,
+    parameter real B1        = -2.217790e6,
+    parameter real B2        = -3.577208e5,
+    parameter real B3        = 3.835694e5,
     parameter real PULL_HZ   = 183.0,
-    parameter real TONE_HZ   = 3852.5390625,
+    parameter real TONE_HZ   = 3852.84423828125,
     parameter real AMPLITUDE = 0.1,
     parameter real STEP_NS   = 10.0,
     parameter int  WORDS     = 4200

@@ -8,8 +8,8 @@
 //   f = c0 + c1*vid + c2*vid**2 + c3*vid**3  (Hz),
 //
 // fitted by measure.model to nine settled DC points of the transistor circuit
-// at one corner. The defaults below are typical, read from the tuning bench's
-// range at typ (1.64 to 2.54 MHz). Ring phase is kept in transitions, 30 to a
+// at one corner. The defaults below are its fit at typ on the extracted core
+// (signoff sim of the model bench). Ring phase is kept in transitions, 30 to a
 // period. Transition n toggles tap n mod 15, at its interpolated time inside
 // the integration step.
 //
@@ -28,14 +28,14 @@
 `timescale 1ns / 1ps
 
 module vco_model #(
-    parameter real A0       = 2.087e6,
-    parameter real A1       = 2.25e6,
-    parameter real A2       = 0.0,
-    parameter real A3       = 0.0,
-    parameter real B0       = 2.087e6,
-    parameter real B1       = -2.25e6,
-    parameter real B2       = 0.0,
-    parameter real B3       = 0.0,
+    parameter real A0       = 2.101153e6,
+    parameter real A1       = 2.206225e6,
+    parameter real A2       = -3.504694e5,
+    parameter real A3       = -1.018991e5,
+    parameter real B0       = 2.101332e6,
+    parameter real B1       = -2.217790e6,
+    parameter real B2       = -3.577208e5,
+    parameter real B3       = 3.835694e5,
     parameter real PULL_HZ  = 183.0,
     parameter real STEP_NS  = 10.0,
     parameter real NOISE_NS = 100.0
