@@ -155,3 +155,115 @@ tone on bin 101 of a 4096-word spectrum (3852.8 Hz), so the tone is coherent
 and its third and fifth harmonics fall in band. The first 16 words are
 dropped. SNDR is the tone's bin against bins 1 to 524 (20 kHz) without a
 window.
+
+3 Results
+=========
+
+The following table gives the bench's figures at each sign-off corner, from
+`signoff sim signoff/vco_adc.toml model --corner C` with the core drawn and
+extracted and the other blocks as schematics. The noise is the estimate of
+section 2.3, and the CPU time is that of all of the bench's simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - sndr_db (limit at least 48, stretch 56)
+     - 61.58
+     - 61.84
+     - 60.75
+   * - error_pct (limit at most 1)
+     - 0.024
+     - 0.019
+     - 0.065
+   * - Ring A cubic c0, c1 (MHz, MHz/V)
+     - 2.1012, 2.2062
+     - 1.4143, 1.8834
+     - 2.9261, 2.4204
+   * - Ring A cubic c2, c3 (MHz/V², MHz/V³)
+     - -0.3505, -0.1019
+     - -0.2960, -0.1928
+     - -0.3618, -0.3228
+   * - Ring B cubic c0, c1 (MHz, MHz/V)
+     - 2.1013, -2.2178
+     - 1.4144, -1.8903
+     - 2.9261, -2.4095
+   * - Ring B cubic c2, c3 (MHz/V², MHz/V³)
+     - -0.3577, 0.3836
+     - -0.2980, 0.3393
+     - -0.3578, 0.1030
+   * - Differential frequency noise, white (Hz/√Hz, estimate)
+     - 0.82
+     - 0.64
+     - 1.00
+   * - Differential frequency noise, flicker at 1 Hz (Hz/√Hz, estimate)
+     - 72.7
+     - 56.1
+     - 89.5
+   * - Ring thermal noise, white, each ring (Hz/√Hz, estimate)
+     - 0.21
+     - 0.14
+     - 0.29
+   * - CPU time (minutes)
+     - 6.3
+     - 4.9
+     - 7.2
+
+Flicker noise of the tuning path sets the SNDR. At typ the in-band noise is
+220 Hz rms of differential frequency, and the same tone without noise gives
+69.6 dB (HD3 at -71.5 dBc), from a run of model/tb_sndr.sv with the typ
+defaults and no noise file.
+
+3.1 Half-step record
+--------------------
+
+A copy of the bench with the DC deck's maximum step halved to 0.5 ns moved
+sndr_db by -0.006 dB at typ and -0.08 dB at fast_hot, and error_pct from
+0.024 to 0.019% at typ and from 0.065 to 0.030% at fast_hot, each well under
+a tenth of its limit. It took 10.3 and 12.1 CPU-minutes.
+
+3.2 Planted fault
+-----------------
+
+tests/faults/shorted_degeneration.patch draws stage A's source_n net as its
+source_p net in the core's layout script, so that stage A's degeneration
+resistor is shorted in the extracted core. The [[fault]] entry rebuilds the
+layout with `make layout` before the bench runs, because the core is
+simulated as drawn and a patch of the schematic alone would not reach it. The
+following table gives the figures of the patched copy against the clean
+ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 22 22
+
+   * - Figure
+     - typ
+     - slow_cold
+     - fast_hot
+   * - sndr_db, clean
+     - 61.58
+     - 61.84
+     - 60.75
+   * - sndr_db, fault
+     - 43.59 (missed)
+     - no figure
+     - 49.03
+   * - error_pct, fault
+     - 0.018
+     - no figure
+     - 0.014
+   * - Ring A c1, c3, fault (MHz/V, MHz/V³)
+     - 4.458, -11.76
+     - 
+     - 4.585, -6.563
+
+The model follows the faulted circuit (error_pct stays near 0.02%), and the
+SNDR falls through the fitted curves, whose cubic terms grow by a factor of
+20 to 100. At slow_cold the faulted ring at -FS runs near 0.73 MHz, below the
+range that the bench's windows are sized for (one whole period of the slower
+ring at 1.02 MHz), so the bench stops there without a figure.
