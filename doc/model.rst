@@ -264,6 +264,7 @@ ones.
 
 The model follows the faulted circuit (error_pct stays near 0.02%), and the
 SNDR falls through the fitted curves, whose cubic terms grow by a factor of
-20 to 100. At slow_cold the faulted ring at -FS runs near 0.73 MHz, below the
-range that the bench's windows are sized for (one whole period of the slower
-ring at 1.02 MHz), so the bench stops there without a figure.
+20 to 100. At slow_cold the slower faulted ring runs at about 0.75 MHz at
+full scale and 0.87 MHz at 150 mV (transitions counted in the windows), below
+the range that the bench's windows are sized for (one whole period of the
+slower ring at 1.02 MHz), so the bench stops there without a figure.
