@@ -256,6 +256,20 @@ def test_model_counts_its_cubic_at_dc(tmp_path):
         assert advance_b == pytest.approx(30 * cubic(CUBIC_B, vid) * seconds, rel=1e-6)
 
 
+def test_first_flags_compare_against_cleared_registers(tmp_path):
+    parameters = model.coefficient_parameters("tb_flags", CUBIC_A, CUBIC_B) + [
+        "-Ptb_flags.VID=0.05", "-Ptb_flags.CLOCKS=3"]
+    text = model.icarus("tb_flags", [ROOT / "model" / "vco_model.sv", ROOT / "model" / "tb_flags.sv"],
+                        parameters, tmp_path)
+    first = [float(field) for field in text.splitlines()[0].split()]
+    start = [k % 2 for k in range(15)]
+    for ring in (0, 1):
+        passed = int(first[2 + ring])
+        taps = [start[k] ^ (max(0, (passed - k + 14) // 15) % 2) for k in range(15)]
+        # the registers hold the inverted taps, the previous ones are cleared
+        assert first[ring] == 15 - sum(taps)
+
+
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
