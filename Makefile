@@ -121,6 +121,21 @@ crossings: build
 	    -j $(RECORD_CORES) --out build/signoff/crossings
 
 # -----------------------------------------------------------------------------
+# Decimator flow
+# -----------------------------------------------------------------------------
+
+.PHONY: flow netlist
+
+# OpenROAD flow of rtl/decimator.sv in build/flow, slack, violations and power
+flow:
+	$(PYTHON) flow/run.py build/flow
+
+# gate netlist of the routed decimator and its typical power, both committed
+netlist: flow
+	cp build/flow/decimator.spice spice/decimator.spice
+	cp build/flow/decimator_power.toml flow/decimator_power.toml
+
+# -----------------------------------------------------------------------------
 # Layout
 # -----------------------------------------------------------------------------
 

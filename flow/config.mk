@@ -1,0 +1,61 @@
+# =============================================================================
+# config.mk  OpenROAD flow settings of the decimator
+# =============================================================================
+
+FLOW_DIR := $(realpath $(dir $(lastword $(MAKEFILE_LIST))))
+ROOT_DIR := $(realpath $(FLOW_DIR)/..)
+
+# -----------------------------------------------------------------------------
+# Design
+# -----------------------------------------------------------------------------
+
+export DESIGN_NAME        = decimator
+export DESIGN_NICKNAME    = decimator
+export PLATFORM           = ihp-sg13g2
+export VERILOG_FILES      = $(ROOT_DIR)/rtl/decimator.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/decimator.sdc
+
+# The stock flow unsets SDC_FILE before its post-CTS hook, which reads this.
+export DECIMATOR_SDC      = $(FLOW_DIR)/decimator.sdc
+
+# -----------------------------------------------------------------------------
+# Corners
+# -----------------------------------------------------------------------------
+
+export CORNERS            = slow fast
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# -----------------------------------------------------------------------------
+# Floorplan and placement
+# -----------------------------------------------------------------------------
+
+export CORE_UTILIZATION   = 40
+export PLACE_DENSITY      = 0.60
+
+# -----------------------------------------------------------------------------
+# Clock tree
+# -----------------------------------------------------------------------------
+
+# The kit's Liberty limits fanout to 8, which binds the tree's leaves too.
+export CTS_CLUSTER_SIZE   = 8
+export CTS_BUF_DISTANCE   = 100
+
+# Timing is repaired after the tree with the SDC read again, so that the port
+# delays count from the built tree.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+
+# -----------------------------------------------------------------------------
+# Routing
+# -----------------------------------------------------------------------------
+
+export MAKE_TRACKS        = $(FLOW_DIR)/tracks.tcl
+export FASTROUTE_TCL      = $(FLOW_DIR)/fastroute.tcl
+
+# -----------------------------------------------------------------------------
+# Fill
+# -----------------------------------------------------------------------------
+
+export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2
