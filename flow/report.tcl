@@ -38,9 +38,9 @@ report_checks -path_delay min -digits 4 >> $report
 # Power
 # -----------------------------------------------------------------------------
 
-if {[info exists ::env(FLOW_ACTIVITY)]} {
-    set_power_activity -input -activity $::env(FLOW_ACTIVITY) -duty $::env(FLOW_DUTY)
-    set_power_activity -input_ports [get_ports rst_n] -activity 0.0 -duty 1.0
+if {[info exists ::env(FLOW_VCD)]} {
+    read_vcd -scope activity_tb/dut $::env(FLOW_VCD)
+    report_activity_annotation >> $report
     report_power -digits 6 >> $report
 }
 

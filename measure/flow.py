@@ -55,6 +55,17 @@ def antenna_violations(log):
     return int(nets[0])
 
 
+def activity_annotation(text):
+    """Pins whose activity a VCD gave, from report_activity_annotation; none may lack one."""
+    annotated = re.findall(r"^vcd\s+(\d+)\s*$", text, re.M)
+    missing = re.findall(r"^unannotated\s+(\d+)\s*$", text, re.M)
+    if len(annotated) != 1 or len(missing) != 1:
+        raise MeasureError("expected one vcd and one unannotated count")
+    if int(annotated[0]) == 0 or int(missing[0]) != 0:
+        raise MeasureError(f"{missing[0]} pins lack a simulated activity, {annotated[0]} have one")
+    return int(annotated[0])
+
+
 def total_power_uw(text):
     """Total power in uW from report_power's Total row (columns in W)."""
     rows = re.findall(rf"^Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+[0-9.]+%", text, re.M)

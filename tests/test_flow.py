@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from measure import MeasureError
-from measure.flow import (antenna_violations, kit_ports, route_violations, subckt,
+from measure.flow import (activity_annotation, antenna_violations, kit_ports, route_violations, subckt,
                           total_power_uw, worst_of, worst_slack)
 
 CASES = Path(__file__).parent / "cases" / "flow"
@@ -131,3 +131,17 @@ def test_open_input_fails():
 def test_garbled_netlist_fails():
     with pytest.raises(MeasureError):
         subckt(case("netlist.json")[:200], "pair", kit_ports(KIT), ["clk", "a", "y"])
+
+
+# -----------------------------------------------------------------------------
+# Activity
+# -----------------------------------------------------------------------------
+
+def test_every_pin_from_the_simulation():
+    assert activity_annotation("Annotated 6773 pin activities.\nvcd          6773\nunannotated     0\n") == 6773
+
+
+@pytest.mark.parametrize("text", ["", "vcd 6700\nunannotated 73\n", "vcd 0\nunannotated 0\n"])
+def test_missing_or_partial_activity_fails(text):
+    with pytest.raises(MeasureError):
+        activity_annotation(text)
