@@ -5,6 +5,7 @@ powerdown bench: supply current with en low and the clock stopped
 
 .include spice/vco_adc.spice
 .include spice/core.spice
+.include spice/decimator.spice
 
 * supply, reference and controls
 vdd  vdd  0 {vdd}
@@ -24,39 +25,19 @@ xdut vdd 0 en clk vinp vinn vref xa0 xa1 xa2 xa3 xa4 xa5 xa6 xa7 xa8 xa9 xa10 xa
 + xa13 xa14 xb0 xb1 xb2 xb3 xb4 xb5 xb6 xb7 xb8 xb9 xb10 xb11 xb12 xb13 xb14 vdd_sw
 + rst_n vco_adc
 
-* flags load the decimator's first gates
-xla0  la0  xa0  vdd_sw 0 sg13g2_inv_1
-xla1  la1  xa1  vdd_sw 0 sg13g2_inv_1
-xla2  la2  xa2  vdd_sw 0 sg13g2_inv_1
-xla3  la3  xa3  vdd_sw 0 sg13g2_inv_1
-xla4  la4  xa4  vdd_sw 0 sg13g2_inv_1
-xla5  la5  xa5  vdd_sw 0 sg13g2_inv_1
-xla6  la6  xa6  vdd_sw 0 sg13g2_inv_1
-xla7  la7  xa7  vdd_sw 0 sg13g2_inv_1
-xla8  la8  xa8  vdd_sw 0 sg13g2_inv_1
-xla9  la9  xa9  vdd_sw 0 sg13g2_inv_1
-xla10 la10 xa10 vdd_sw 0 sg13g2_inv_1
-xla11 la11 xa11 vdd_sw 0 sg13g2_inv_1
-xla12 la12 xa12 vdd_sw 0 sg13g2_inv_1
-xla13 la13 xa13 vdd_sw 0 sg13g2_inv_1
-xla14 la14 xa14 vdd_sw 0 sg13g2_inv_1
-xlb0  lb0  xb0  vdd_sw 0 sg13g2_inv_1
-xlb1  lb1  xb1  vdd_sw 0 sg13g2_inv_1
-xlb2  lb2  xb2  vdd_sw 0 sg13g2_inv_1
-xlb3  lb3  xb3  vdd_sw 0 sg13g2_inv_1
-xlb4  lb4  xb4  vdd_sw 0 sg13g2_inv_1
-xlb5  lb5  xb5  vdd_sw 0 sg13g2_inv_1
-xlb6  lb6  xb6  vdd_sw 0 sg13g2_inv_1
-xlb7  lb7  xb7  vdd_sw 0 sg13g2_inv_1
-xlb8  lb8  xb8  vdd_sw 0 sg13g2_inv_1
-xlb9  lb9  xb9  vdd_sw 0 sg13g2_inv_1
-xlb10 lb10 xb10 vdd_sw 0 sg13g2_inv_1
-xlb11 lb11 xb11 vdd_sw 0 sg13g2_inv_1
-xlb12 lb12 xb12 vdd_sw 0 sg13g2_inv_1
-xlb13 lb13 xb13 vdd_sw 0 sg13g2_inv_1
-xlb14 lb14 xb14 vdd_sw 0 sg13g2_inv_1
+* decimator on vdd_sw, its output gates on vdd
+xdec  clk rst_n xa0 xa1 xa2 xa3 xa4 xa5 xa6 xa7 xa8 xa9 xa10 xa11 xa12 xa13 xa14
++ xb0 xb1 xb2 xb3 xb4 xb5 xb6 xb7 xb8 xb9 xb10 xb11 xb12 xb13 xb14
++ word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12
++ word13 word14 word15 strobe vdd_sw 0 decimator
+xout  en word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11
++ word12 word13 word14 word15 strobe dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 valid vdd 0 decimator_out
 
-.options method=gear reltol=1e-4
+* The unpowered decimator defeats gmin stepping, which cost 2000 Newton
+* iterations before source stepping found the operating point. Source
+* stepping alone gives the same current in a fifth of the time.
+.options method=gear reltol=1e-4 klu gminsteps=0
 
 .control
 tran 10n 20u 0 100n
