@@ -77,7 +77,7 @@ def main(argv):
         return 1
 
     for name, value in figures.items():
-        print(f"flow.{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
     print(f"peak_memory_mb = {usage.ru_maxrss / 1024:.0f}")
