@@ -1,6 +1,7 @@
 # =============================================================================
 # tests/test_flow.py  Flow reports and the gate netlist as SPICE
 # =============================================================================
+import importlib.util
 import json
 from pathlib import Path
 
@@ -145,3 +146,23 @@ def test_every_pin_from_the_simulation():
 def test_missing_or_partial_activity_fails(text):
     with pytest.raises(MeasureError):
         activity_annotation(text)
+
+
+# -----------------------------------------------------------------------------
+# Flow script
+# -----------------------------------------------------------------------------
+
+def load_script():
+    spec = importlib.util.spec_from_file_location("flow_run", Path(__file__).parent.parent / "flow" / "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_flow_without_its_rtl_fails(tmp_path, monkeypatch, capsys):
+    script = load_script()
+    monkeypatch.setattr(script, "RTL", tmp_path / "missing.sv")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert script.main(["run.py", str(tmp_path / "work")]) == 1
+    assert "missing.sv is missing" in capsys.readouterr().err
