@@ -42,6 +42,10 @@ export PLACE_DENSITY      = 0.60
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
 
+# At 10 MHz the smallest buffer keeps clock pins within 85 ps at typ. The
+# stock choice of buf_8 and buf_16 spent 32 uW in the tree, buf_2 spends 13.
+export CTS_BUF_LIST       = sg13g2_buf_2
+
 # Timing is repaired after the tree with the SDC read again, so that the port
 # delays count from the built tree.
 export SKIP_CTS_REPAIR_TIMING = 1
