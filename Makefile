@@ -142,6 +142,21 @@ logic-gates:
 	$(PYTHON) -m measure.logic --model $(MODEL) --decimator build/gates/decimator.v --out build/gates
 
 # -----------------------------------------------------------------------------
+# Decimator flow
+# -----------------------------------------------------------------------------
+
+.PHONY: flow netlist
+
+# OpenROAD flow of rtl/decimator.sv in build/flow, slack, violations and power
+flow:
+	$(PYTHON) flow/run.py build/flow
+
+# gate netlist of the routed decimator and its typical power, both committed
+netlist: flow
+	cp build/flow/decimator.spice spice/decimator.spice
+	cp build/flow/decimator_power.toml flow/decimator_power.toml
+
+# -----------------------------------------------------------------------------
 # Layout
 # -----------------------------------------------------------------------------
 
