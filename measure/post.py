@@ -9,6 +9,7 @@ $SIGNOFF_DIR. Figures are printed as `name = value`.
 
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -28,7 +29,7 @@ SETTLED_SPAN = 500e-9
 SENSE_OHMS = 10e3
 LOADS = ("plus", "minus", "held")
 RUNNING_TOLERANCE = 0.01
-DECIMATOR_BUDGET_UW = 50.0
+DECIMATOR_POWER = Path("flow/decimator_power.toml")
 VDD_RANGE = (1.0799, 1.3201)
 
 # convert bench
@@ -290,9 +291,24 @@ def convert(folder, later=1):
     begin, stop, _ = steps[2]
     converter = 1e6 * average_power(time, -table["i(vdd)"], table["v(vdd)"], edges, begin + later * POWER_SETTLE,
                                     stop)
-    note(f"converter {converter:.2f} uW from transistors; decimator {DECIMATOR_BUDGET_UW:.0f} uW "
-         "is its budget, added until its routed netlist exists")
-    report("supply_uw", converter + DECIMATOR_BUDGET_UW)
+    decimator = decimator_power()
+    note(f"converter {converter:.2f} uW from transistors; decimator {decimator:.1f} uW, the routed "
+         f"netlist's gate-level power at typ ({DECIMATOR_POWER}, made by make netlist)")
+    report("supply_uw", converter + decimator)
+
+
+def decimator_power(path=None):
+    """The routed decimator's power at typ, as the flow wrote it."""
+    path = Path(path or DECIMATOR_POWER)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no decimator power (make netlist writes it)")
+    try:
+        power = tomllib.loads(path.read_text())["power_uw"]
+    except (tomllib.TOMLDecodeError, KeyError):
+        raise MeasureError(f"{path}: no power_uw in it") from None
+    if not isinstance(power, (int, float)) or not 0 < power < 1e4:
+        raise MeasureError(f"{path}: power_uw = {power!r} is not a power in uW")
+    return float(power)
 
 
 def convert_late(folder):

@@ -205,7 +205,7 @@ def test_convert_figures(tmp_path, capsys):
     assert found["missed"] == 0
     expected = 30 * ((ring_a(200) - ring_b(200)) - (ring_a(-200) - ring_b(-200))) / 10e6
     assert found["span_lsb"] == pytest.approx(expected, abs=0.15)
-    assert found["supply_uw"] == pytest.approx(VDD * 100 + 50, rel=1e-3)
+    assert found["supply_uw"] == pytest.approx(VDD * 100 + post.decimator_power(), rel=1e-3)
 
 
 # The slower ring's frequency at +FS that each corner's deck is sized for.
@@ -435,3 +435,22 @@ def test_stability_garbled_point_fails(tmp_path, capsys):
     path.write_text(path.read_text().replace("v(en) = ", "v(en) = x"))
     assert post.main(["post", "stability", str(tmp_path)]) == 1
     assert "not a number" in capsys.readouterr().err
+
+
+def test_decimator_power_is_read_from_the_flow_file(tmp_path):
+    path = tmp_path / "power.toml"
+    path.write_text("# made by a test\npower_uw = 48.5\n")
+    assert post.decimator_power(path) == pytest.approx(48.5)
+
+
+@pytest.mark.parametrize("text", ["", "power_uw = 'high'\n", "power_uw = -3\n", "power = 40\n", "power_uw = \n"])
+def test_garbled_or_missing_decimator_power_fails(tmp_path, text):
+    path = tmp_path / "power.toml"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        post.decimator_power(path)
+
+
+def test_absent_decimator_power_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="make netlist"):
+        post.decimator_power(tmp_path / "absent.toml")
