@@ -596,3 +596,81 @@ simulations in ngspice at the corner named.
        ring B (An, Bp) share the row's centre. The core bench at typ
        (`signoff sim signoff/core.toml core --corner typ`) gives 1.6371 and
        1.6569 MHz again.
+
+1.7 Decimator and its flow
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first valid word came three clocks late (19.5 us after the wake
+       hold) in the logic bench.
+     - Each integrator stage was registered on its own, which adds a clock of
+       latency per stage.
+     - The three integrator adders are chained within one clock.
+   * - Icarus 13 counted known values as unknown in the reset test, depending
+       on an unrelated $display.
+     - $isunknown on a concatenation inside a loop gives wrong answers in
+       Icarus 13.
+     - The testbenches test (^x) === 1'bx instead.
+   * - The flow's routing took 6.7 minutes, 99 s of it in pin access.
+     - The platform's routing tracks miss the cells' pin grid (862 unique
+       access patterns).
+     - Tracks at 0.48 by 0.42 um and a layer adjustment of 0.3, 2.5 minutes
+       for the whole flow.
+   * - The gate netlist's conversion to SPICE stopped at the clock tree's
+       dummy loads.
+     - Their outputs are unconnected.
+     - Open outputs, found from the Liberty pin directions, get a node of
+       their own, and an open input still fails.
+   * - The flow's power from propagated activity read 14.7 mW.
+     - Transition density adds up through the three chained 23-bit adders.
+     - Power from a gate-level Icarus run of the routed netlist at mid-scale.
+   * - The clock tree took 32 uW.
+     - The stock tree of sg13g2_buf_8 and buf_16.
+     - A tree of sg13g2_buf_2 only, 13 uW with the clock pins within 85 ps.
+   * - The routed decimator takes 164 uW at typ against its 50 uW budget, so
+       the whole IP misses the 200 uW power row.
+     - About 54 uW in the 69 integrator registers, clocked every cycle, whose
+       sign bits flip with the rings' phase at mid-scale, and about 87 uW of
+       combinational logic, mostly the comb subtractors, which evaluate every
+       clock though they are registered once in 64.
+     - Open, listed on the pending list with its figure.
+   * - The power-down bench's operating point took 6.7 CPU-minutes once the
+       decimator joined it.
+     - Gmin stepping used about 2,000 Newton iterations before source
+       stepping found the point.
+     - KLU and gminsteps=0, the same current to six digits in 2.2 minutes.
+
+1.8 Model
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Each .noise run of the tuning path took 3 to 4 minutes.
+     - A starved ring's DC point leaves every stage balanced between two
+       current sources, so gmin and source stepping failed and ngspice fell
+       back to a transient operating point.
+     - Tap 0 of each ring is held at vss during .noise. The point then solves
+       by gmin stepping, and the noise deck runs in 4 s with the same
+       spectrum.
+   * - The model's agreement read 0.23% of span at +-175 mV at typ.
+     - Plain interpolation at the window ends read the extracted rings'
+       unequal stage delays as phase.
+     - Each tap's and edge's own delay is fitted and taken out before the
+       ends are interpolated, and agreement is then within 0.005% of span of
+       the whole-period frequency.
+   * - The shorted-degeneration fault gives no figure at slow_cold.
+     - The faulted slower ring runs at about 0.75 MHz, below the 1.02 MHz for
+       which the bench's windows are sized.
+     - None needed, since the fault is caught at typ (43.6 dB against 48);
+       the missing figure also fails the row.
