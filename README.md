@@ -55,7 +55,7 @@ the limit and its status.
 | wakeup_fast (us), stretch | at most 0.5 | 0.639 | 0.782 | 0.624 | | missed, printed only |
 | function (transitions missed) | 0 | 0 | 0 | 0 | | met |
 | function_typ (LSB) | at least 4 | 5.3 | | | | met |
-| power (uW) | at most 200 | 185.0 (135.0 from transistors and the decimator's 50 uW budget) | | | | met |
+| power (uW) | at most 200 | 185.0 (135.0 from transistors and the decimator's 50 uW budget, before the routed decimator's power replaced the budget) | | | | see the last row |
 | inl (% of span) | at most 0.5 | 0.091 | 0.125 | 0.141 | 0.107 | met |
 | ring_fmin (MHz) | at least 0.5 | 1.637 | 1.019 | 2.419 | 2.308 | met |
 | ring_fmax (MHz) | at most 4 | 2.537 | 1.786 | 3.403 | 3.292 | met |
@@ -66,7 +66,11 @@ the limit and its status.
 | startup | 0.99 to 1.01 | 0.99999 to 1.00001, every corner | | | | met |
 | powerdown (uA) | at most 2 | | | 1.18 | | met |
 | core_fmin (MHz), core.toml | at least 0.5 | 1.637 | 1.019 | 2.420 | | met, SIGNOFF PASS |
-| sndr, model_agreement, logic and flow rows | | not built | | | | pending |
+| sndr (dB), model | at least 48 (stretch 56) | 61.58 | 61.84 | 60.75 | | met, stretch met (`signoff sim ... model --corner C`, not yet in a CI run) |
+| model_agreement (% of span) | at most 1 | 0.024 | 0.019 | 0.065 | | met (same runs) |
+| logic_bench, logic_reset | 0 failures, 0 unknown bits | 0, 0 | | | | met (`signoff sim ... logic`) |
+| flow_setup, flow_hold (ns), flow_routed | at least 0, at least 0, 0 | 80.879, 0.1282, 0 | | | | met (`signoff sim ... flow`) |
+| power with the routed decimator (uW) | at most 200 | 299 (135.0 from the converter's transistors, 164 from the routed decimator) | | | | missed, pending |
 
 The modulation depth m of the tuning current is 0.23 at typ, 0.30 at slow_cold and 0.18 at fast_hot
 (DC sweeps of the schematic). The ring's diode, NMOS copy and PMOS diode are rows in series of the
@@ -282,7 +286,10 @@ One bench at one corner while designing:
 | benches/ | ngspice decks of the sign-off benches |
 | measure/ | counting, fitting and figures of the benches (Python), tested in tests/ |
 | layout/ | the Magic script that draws the core, and the script that draws its picture |
+| rtl/, tb/ | the sinc3 decimator and its output gates (SystemVerilog), the logic bench and the reset test |
+| model/ | the real-number model of the converter and its testbenches |
+| flow/ | the decimator's OpenROAD flow script, its constraints and its generated typical power |
 | signoff/ | the sign-off configurations of the converter and of the drawn core, the locked limits and the pending list |
 | records/ | configurations run outside the sign-off: the convert bench with late windows, the settled-window records, mismatch at the extremes, coupling, crossings, the offset budget and the saturation margins |
-| doc/ | design review, design failures, offset budget and the core's picture |
+| doc/ | datasheet, design review, design failures, offset budget, decimator, model and the core's picture |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
