@@ -188,6 +188,40 @@ def even_phase_advance(events, begin, stop, margin=2):
     return phase(even, stop) - phase(even, begin)
 
 
+def short_window(events, begin, stop, vid, ring):
+    """Transitions of a window that holds less than one whole period, or None.
+
+    A window as long as the design's slowest ring holds a whole period at every
+    corner. A circuit far slower than that (a planted fault at slow_cold holds
+    24 transitions) is still measured, from its transitions alone: the stage
+    delays then do not cancel, and a note says so.
+    """
+    inside = np.asarray(events, dtype=float)
+    inside = inside[(inside >= begin) & (inside <= stop)]
+    if inside.size >= PER_PERIOD + 1:
+        return None
+    if inside.size < 2:
+        raise MeasureError(f"ring {ring} at {vid:+.1f} mV: window holds {inside.size} transitions")
+    note(f"ring {ring} at {vid:+.1f} mV: window holds {inside.size} transitions, less than one whole period; "
+         "measured from its transitions alone, stage delays not cancelled")
+    return inside
+
+
+def window_frequency(events, begin, stop, vid, ring):
+    """Whole-period frequency in the window, or the mean transition spacing of a short one."""
+    inside = short_window(events, begin, stop, vid, ring)
+    if inside is None:
+        return frequency(events, begin, stop)
+    return (inside.size - 1) / (inside[-1] - inside[0]) / PER_PERIOD
+
+
+def window_advance(events, begin, stop, vid, ring):
+    """Phase advance with the stage delays taken out, or the plain advance of a short window."""
+    if short_window(events, begin, stop, vid, ring) is None:
+        return even_phase_advance(events, begin, stop)
+    return phase(events, stop) - phase(events, begin)
+
+
 def dc_points(table):
     """Fit points (whole-period frequencies) and check points (phase advance)."""
     windows = dc_windows(table, WAKE_OPEN, STEP_OPEN, late=1)
@@ -204,11 +238,12 @@ def dc_points(table):
             tune_b = float(table["v(xdut.xcore.tune_b)"][inside].mean())
             current_a = float(table["v(xdut.xcore.itune_a)"][inside].mean()) - tune_a
             current_b = float(table["v(xdut.xcore.itune_b)"][inside].mean()) - tune_b
-            fits.append(FitPoint(vid, frequency(events["a"], begin, stop), frequency(events["b"], begin, stop),
+            fits.append(FitPoint(vid, window_frequency(events["a"], begin, stop, vid, "a"),
+                                 window_frequency(events["b"], begin, stop, vid, "b"),
                                  tune_a, tune_b, current_a / SENSE_OHMS, current_b / SENSE_OHMS))
         else:
-            checks.append(CheckPoint(vid, begin, stop, even_phase_advance(events["a"], begin, stop),
-                                     even_phase_advance(events["b"], begin, stop)))
+            checks.append(CheckPoint(vid, begin, stop, window_advance(events["a"], begin, stop, vid, "a"),
+                                     window_advance(events["b"], begin, stop, vid, "b")))
     return fits, checks
 
 

@@ -110,6 +110,25 @@ def test_stage_delays_do_not_read_as_phase():
         model.even_phase_advance(events, begin, 5e-6)
 
 
+def test_short_window_is_measured_from_its_transitions(capsys):
+    # a ring slower than one whole period a window (a planted fault at slow_cold)
+    frequency = 0.7e6
+    events, _ = transition_times(frequency, 0.0, 4e-6)
+    begin, stop = 1.013e-6, 2.0e-6
+    assert model.window_frequency(events, begin, stop, -200.0, "a") == pytest.approx(frequency, rel=1e-3)
+    advance = model.window_advance(events, begin, stop, -175.0, "b")
+    assert advance == pytest.approx(30 * frequency * (stop - begin), abs=1e-3)
+    out = capsys.readouterr().out
+    assert "ring a at -200.0 mV: window holds" in out and "stage delays not cancelled" in out
+    assert "ring b at -175.0 mV" in out
+    # a window with a whole period takes the whole-period measurement, without a note
+    assert model.window_frequency(events, 0.2e-6, 3.9e-6, 0.0, "a") == pytest.approx(frequency, rel=1e-6)
+    assert capsys.readouterr().out == ""
+    # fewer than two transitions cannot be measured
+    with pytest.raises(MeasureError, match="window holds 1 transitions"):
+        model.window_frequency(events, begin, begin + 40e-9, 50.0, "a")
+
+
 def test_span_rate_and_swapped_rings(dc_table, tmp_path):
     fits, _ = model.dc_points(dc_table)
     span = model.span_rate(fits)
