@@ -672,5 +672,11 @@ simulations in ngspice at the corner named.
    * - The shorted-degeneration fault gives no figure at slow_cold.
      - The faulted slower ring runs at about 0.75 MHz, below the 1.02 MHz for
        which the bench's windows are sized.
-     - None needed, since the fault is caught at typ (43.6 dB against 48);
-       the missing figure also fails the row.
+     - The sign-off counts a run without a figure as an error, not as a
+       caught fault, so the CI run of commit 569c38b failed on it. A fit
+       or check window that holds less than one whole period is now measured
+       from its own transitions, with a note that the stage delays do not
+       cancel there. The fault then gives 38.1 dB at slow_cold
+       (`signoff sim signoff/vco_adc.toml model --corner slow_cold` on a copy
+       with the fault's patch, on commit 72eb756), and the
+       present circuit's windows still hold whole periods at every corner.

@@ -573,6 +573,7 @@ def bench(folder, header, netlist, root):
     text = icarus("tb_sndr", sources + [root / "model" / "tb_sndr.sv", decimator], parameters, folder,
                   plusargs=[f"+noise={folder / 'model_noise_hz.txt'}"], libraries=kit_models())
     words = words_of(text, WORDS + SKIP_WORDS)[SKIP_WORDS:]
+    np.savetxt(folder / "model_words.txt", words, fmt="%d")
     band_bins = int(BAND_HZ / (WORD_HZ / WORDS))
     figure = sndr(words, TONE_BIN, band_bins)
     note(f"tone {tone:.2f} Hz at {TONE_DBFS:.0f} dBFS, {WORDS} words, band {band_bins} bins, "

@@ -1,8 +1,8 @@
 # =============================================================================
 # measure/plots.py  Datasheet plots from sign-off run folders
 # =============================================================================
-"""Tuning curves and wake-up of the converter, drawn from the run folders of
-one sign-off (`build/signoff/vco_adc/spec` after `signoff run`).
+"""Tuning curves, output spectrum and wake-up of the converter, drawn from
+the run folders of one sign-off (`build/signoff/vco_adc/spec` after `signoff run`).
 
 Run as `python3 -m measure.plots SPEC_FOLDER OUT_FOLDER "RUN NAME"`. Every
 plot carries the run's name and this script's name in its footer.
@@ -19,6 +19,7 @@ import numpy as np  # noqa: E402
 
 from . import MeasureError  # noqa: E402
 from .figures import moving_average  # noqa: E402
+from .model import BAND_HZ, TONE_BIN, TONE_DBFS, WORD_HZ, WORDS, sndr  # noqa: E402
 from .post import CLOCK_PERIOD, SENSE_OHMS, STEP_OPEN, WAKE_OPEN, dc_windows, enable_time, ring_frequencies  # noqa: E402
 from .wave import read  # noqa: E402
 
@@ -109,7 +110,45 @@ def wakeup(spec, out, run):
     return path
 
 
-PLOTS = (tuning_curves, wakeup)
+def spectrum_levels(words):
+    """Frequencies and levels in dBFS, with the tone's bin at TONE_DBFS."""
+    magnitude = np.abs(np.fft.rfft((words - words.mean()) * np.hanning(words.size)))
+    if magnitude[TONE_BIN] <= 0 or magnitude[TONE_BIN] < magnitude[1:].max():
+        raise MeasureError(f"the words hold no tone in bin {TONE_BIN}")
+    level = TONE_DBFS + 20 * np.log10(np.maximum(magnitude / magnitude[TONE_BIN], 1e-9))
+    return np.fft.rfftfreq(words.size, 1 / WORD_HZ), level
+
+
+def spectrum(spec, out, run):
+    """Output spectrum of the model at typ, in dB of the input's full scale.
+
+    The tone's own bin is set at its input level of -6 dBFS, and every other
+    bin is read against it. A Hann window keeps the tone's skirt out of the
+    band.
+    """
+    folder = run_folder(spec, "model", "typ", "model_words.txt")
+    words = np.loadtxt(folder / "model_words.txt", ndmin=1)
+    if words.size != WORDS:
+        raise MeasureError(f"{folder / 'model_words.txt'}: {words.size} words, expected {WORDS}")
+    hertz, level = spectrum_levels(words)
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.semilogx(hertz[1:] / 1e3, level[1:], color="tab:blue", linewidth=0.8)
+    axes.axvline(BAND_HZ / 1e3, color="0.5", linestyle=":")
+    tone = TONE_BIN * WORD_HZ / WORDS
+    axes.set(xlabel="frequency (kHz)", ylabel="dBFS (Hann window)",
+             title=f"Model output, {tone / 1e3:.2f} kHz at {TONE_DBFS:.0f} dBFS, typ: "
+                   f"SNDR {sndr(words, TONE_BIN, int(BAND_HZ / (WORD_HZ / WORDS))):.1f} dB in 20 kHz")
+    axes.set_ylim(-140, 5)
+    axes.grid(True, which="both", alpha=0.3)
+    footer(figure, f"{run}, model bench at typ (model fitted on the extracted core; noise an estimate)")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    path = out / "spectrum.png"
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    return path
+
+
+PLOTS = (tuning_curves, spectrum, wakeup)
 
 
 def main(argv):
