@@ -77,6 +77,19 @@ def test_table_gives_worst_margin_and_status(tmp_path):
     assert stretch.rstrip().endswith("stretch, missed")
 
 
+def test_markdown_table_agrees_with_the_datasheet_table(tmp_path):
+    values, limits = write(tmp_path, ["wakeup,typ,0.64,us,schematic", "wakeup,slow_cold,0.78,us,schematic",
+                                      "ring_fmin,fast_hot vcm=0.77,0.4,MHz,schematic"])
+    found, (corners, rows) = results.values(values), results.limits(limits)
+    text = results.markdown(found, corners, rows, "a test run")
+    wakeup = next(line for line in text.splitlines() if line.startswith("| wakeup |"))
+    assert "| 0.64 (+0.36) | 0.78 (+0.22) |" in wakeup and wakeup.endswith("| met |")
+    fmin = next(line for line in text.splitlines() if line.startswith("| ring_fmin |"))
+    assert "0.4 (-0.1)" in fmin and fmin.endswith("| missed |")
+    header = text.splitlines()[3]
+    assert header.count("|") == len(corners) + 4 == text.splitlines()[4].count("|")
+
+
 def test_garbled_value_fails(tmp_path):
     values, _ = write(tmp_path, ["wakeup,typ,fast,us,schematic"])
     with pytest.raises(MeasureError, match="not a number"):
