@@ -14,6 +14,7 @@ export DESIGN_NICKNAME    = decimator
 export PLATFORM           = ihp-sg13g2
 export VERILOG_FILES      = $(ROOT_DIR)/rtl/decimator.sv
 export SYNTH_HDL_FRONTEND = slang
+export ABC_AREA           = 1
 export SDC_FILE           = $(FLOW_DIR)/decimator.sdc
 
 # The stock flow unsets SDC_FILE before its post-CTS hook, which reads this.
