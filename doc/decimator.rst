@@ -45,16 +45,71 @@ the 2^22 that 23 bits hold. The integrators wrap and the combs undo the wrap.
 dout is the word divided by 128 and rounded down, at most 30,720 in magnitude.
 One count of step per clock is therefore 2048 LSB of dout.
 
+The filter is built for low power at the 10 MHz clock. Sinc3 by 64 equals the
+cube of a four-step boxcar followed by sinc3 by 16 at the block rate of
+2.5 MHz, so the integrators advance once per block of four clocks. The
+boxcar cube has the taps 1, 3, 6, 10, 12, 12, 10, 6, 3, 1 and spans three
+blocks. Each block's four steps therefore add to three block inputs of the
+integrators (near, carry and late), and the parts for the next two blocks are
+held in two registers. The block structure is given in the following table,
+with the first step of a block first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Sum
+     - Weights of the four steps
+     - Use
+   * - near
+     - 10, 6, 3, 1
+     - added to this block's integrator input
+   * - carry
+     - 6, 10, 12, 12
+     - held for the next block, with late of the block before
+   * - late
+     - 0, 0, 1, 3
+     - held for the block after the next
+
+Every word equals the output of the direct form with three integrators at the
+clock rate, bit for bit. The three integrators at the block rate are chained
+within one clock, and the first three steps of a block wait in their own
+registers, so nothing is delayed. The steps reach the block sums only in the
+block's last clock, and the comb input is zero outside the clock before each
+64th step, so the wide adders settle twice a block and the subtractors twice a
+word. Each flag count is a tree of eleven full adders.
+
 2 Timing
 ========
 
-The three integrator adders are chained within one clock, so each word is
-taken on the edge that samples its last step, without pipeline latency. The
-kit's latch clock gate (sg13g2_lgcp_1) passes one clock edge in 64 to the
-comb registers and dout. The flow's platform lists this cell as dont_use,
-which keeps the tools from choosing it, and Yosys keeps the instance of the
-RTL as it is. Yosys reads the RTL with read_slang or its own reader once the
-kit's Liberty is loaded, which defines the cell.
+Each word is taken on the edge that samples its last step, without pipeline
+latency. Only the slot counter (two bits) and valid run on every clock edge.
+Six instances of the kit's latch clock gate (sg13g2_lgcp_1) clock the rest, as
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Gated clock
+     - Edges passed
+     - Registers
+   * - hold_clk[0] to hold_clk[2]
+     - slots 0, 1 and 2 of each block
+     - one held step each (5 bits)
+   * - block_clk
+     - slot 3, one edge in 4
+     - integrators, carry and late, block counter, run
+   * - comb_clk
+     - one edge in 64
+     - comb delays, dout, word count
+
+The flow's platform lists this cell as dont_use, which keeps the tools from
+choosing it, and Yosys keeps the instances of the RTL as they are. Yosys reads
+the RTL with read_slang or its own reader once the kit's Liberty is loaded,
+which defines the cell. The slot and block counters start 10 clocks short of
+a wrap after reset and form the wake timer, and run rises on their first wrap.
+The steps of the wake hold are forced to zero.
 
 The timing after reset is given in the following table, with edge 1 the first
 rising clock edge at which rst_n is high.

@@ -32,8 +32,8 @@ export SETUP_SLACK_MARGIN = 0.1
 # Floorplan and placement
 # -----------------------------------------------------------------------------
 
-export CORE_UTILIZATION   = 40
-export PLACE_DENSITY      = 0.60
+export CORE_UTILIZATION   = 60
+export PLACE_DENSITY      = 0.70
 
 # -----------------------------------------------------------------------------
 # Clock tree
@@ -47,6 +47,13 @@ export CTS_BUF_DISTANCE   = 100
 # stock choice of buf_8 and buf_16 spent 32 uW in the tree, buf_2 spends 13.
 export CTS_BUF_LIST       = sg13g2_buf_2
 
+# The ungated sinks are left early rather than delayed to the gated ones, so
+# that the flag inputs need fewer hold buffers, which switch at 10 MHz.
+export CTS_ARGS           = -sink_clustering_enable -repair_clock_nets \
+                            -distance_between_buffers $(CTS_BUF_DISTANCE) \
+                            -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+                            -buf_list $(CTS_BUF_LIST) -no_insertion_delay
+
 # Timing is repaired after the tree with the SDC read again, so that the port
 # delays count from the built tree.
 export SKIP_CTS_REPAIR_TIMING = 1
@@ -55,6 +62,9 @@ export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 # -----------------------------------------------------------------------------
 # Routing
 # -----------------------------------------------------------------------------
+
+# Ports drive their logic directly, without the flow's buffers.
+export DONT_BUFFER_PORTS  = 1
 
 export MAKE_TRACKS        = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL      = $(FLOW_DIR)/fastroute.tcl

@@ -27,10 +27,25 @@ module decimator (
     // Flag counts
     // -------------------------------------------------------------------------
 
+    // Eleven full adders in a tree count the fifteen flags.
+    function automatic logic [1:0] full_add(input logic a, input logic b, input logic c);
+        full_add = {(a & b) | (c & (a ^ b)), a ^ b ^ c};
+    endfunction
+
     function automatic logic [3:0] count(input logic [14:0] flags);
-        count = 4'd0;
-        for (int i = 0; i < 15; i++)
-            count = count + {3'b000, flags[i]};
+        logic [1:0] s0, s1, s2, s3, s4, t0, t1, u0, u1, u2, v0;
+        s0 = full_add(flags[0],  flags[1],  flags[2]);
+        s1 = full_add(flags[3],  flags[4],  flags[5]);
+        s2 = full_add(flags[6],  flags[7],  flags[8]);
+        s3 = full_add(flags[9],  flags[10], flags[11]);
+        s4 = full_add(flags[12], flags[13], flags[14]);
+        t0 = full_add(s0[0], s1[0], s2[0]);
+        t1 = full_add(s3[0], s4[0], t0[0]);
+        u0 = full_add(s0[1], s1[1], s2[1]);
+        u1 = full_add(s3[1], s4[1], t0[1]);
+        u2 = full_add(u0[0], u1[0], t1[1]);
+        v0 = full_add(u0[1], u1[1], u2[1]);
+        count = {v0, u2[0], t1[0]};
     endfunction
 
     logic signed [4:0] difference;
