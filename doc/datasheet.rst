@@ -208,7 +208,7 @@ corner. The runs are named below the table.
      - model and extracted, F
    * - Supply power at mid-scale (uW)
      - at most 200
-     - 299 (135.0 + 164)
+     - 206.8 (135.0 + 71.8)
      -
      -
      - extracted converter, A, and routed decimator, G; missed
@@ -282,10 +282,10 @@ plan's budget, not a measurement.
      - 135.0
      - convert bench at typ, run A (budget 103 uW)
    * - Decimator, routed
-     - 164
+     - 71.8
      - run G (budget 50 uW)
    * - Total
-     - 299
+     - 206.8
      - against the 200 uW row, missed
 
 8 Typical curves

@@ -7,8 +7,8 @@
 
 The decimator counts the transition flags of rings A and B on every rising
 clock edge and subtracts the count of B from that of A, a step of -15 to +15.
-Three integrators at 10 MHz and three combs at the output rate form a sinc3
-filter decimating by 64, so a 16-bit two's-complement word leaves every
+Three integrators and three combs at the output rate form a sinc3 filter
+decimating by 64, so a 16-bit two's-complement word leaves every
 6.4 us (156.25 kS/s) with a one-clock valid strobe. It is written in
 synthesisable SystemVerilog (rtl/decimator.sv) and runs from vdd_sw, so it is
 reset on every wake.
@@ -163,9 +163,46 @@ The results are given in the following table.
    * - Run
      - Result
    * - `signoff sim signoff/vco_adc.toml logic --corner typ`
-     - failures 0 (62 words), unknown_outputs 0, 2 s of CPU
-   * - Same, with the wrong_comb_delay fault applied
+     - failures 0 (62 words), unknown_outputs 0, 1 s of CPU
+   * - `make logic` on a copy of the tree with the wrong_comb_delay fault
+       applied
      - failures 62
    * - `make logic-gates`, both simulations on a Yosys netlist of kit cells
        (typical Liberty) with the kit's cell models
-     - failures 0 (62 words), unknown_outputs 0, 12 s of CPU
+     - failures 0 (62 words), unknown_outputs 0, 5 s of CPU
+
+4 Power
+=======
+
+The flow (`make netlist`, flow/run.py) takes the routed decimator's power at
+the typical Liberty corner (1.20 V, 25 C) from an Icarus run of the routed
+netlist with both rings at 1.8 MHz, the activity of mid-scale. The run of the
+present design gives the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Group
+     - Power (uW)
+     - Largest parts
+   * - Registers and clock gates
+     - 25.1
+     - 69 integrator registers at 2.5 MHz, 12.1 uW
+   * - Logic
+     - 38.7
+     - flag counts at 10 MHz with their hold buffers, about 10 uW, block sums
+       and first integrator, about 12 uW
+   * - Clock tree
+     - 8.0
+     - block_clk branch, 3.5 uW
+   * - Total
+     - 71.8
+     - setup slack 80.4 ns (slow), hold slack 0.114 ns (fast), no violations
+
+The flow maps the logic with ABC's area script, without the double-strength
+NAND, NOR, AOI and inverter cells, leaves the ports unbuffered and builds the
+clock tree of sg13g2_buf_2 without latency balancing of the gated branches
+(flow/config.mk). Design failures, section 1.7, gives the earlier steps and
+their figures.
+

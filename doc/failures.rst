@@ -633,13 +633,64 @@ simulations in ngspice at the corner named.
    * - The clock tree took 32 uW.
      - The stock tree of sg13g2_buf_8 and buf_16.
      - A tree of sg13g2_buf_2 only, 13 uW with the clock pins within 85 ps.
-   * - The routed decimator takes 164 uW at typ against its 50 uW budget, so
+   * - The routed decimator took 164 uW at typ against its 50 uW budget, so
        the whole IP misses the 200 uW power row.
-     - About 54 uW in the 69 integrator registers, clocked every cycle, whose
-       sign bits flip with the rings' phase at mid-scale, and about 87 uW of
-       combinational logic, mostly the comb subtractors, which evaluate every
-       clock though they are registered once in 64.
-     - Open, listed on the pending list with its figure.
+     - The flow's power report gave 65.5 uW in registers, 84.1 uW in logic
+       and 14.4 uW in the clock tree. A register clocked on every edge takes
+       about 0.63 uW with its data at rest, and the 82 registers on the
+       ungated clock took about 53 uW, 69 of them in the integrators. The
+       integrator adders and the comb subtractors evaluated on every edge.
+     - Integrators at a block rate of four clocks behind a boxcar-cube
+       prefilter, with the steps held on gated clocks, and the flow changes
+       in the entries below: 71.8 uW (`make flow`). The direct form with
+       the same flow settings gives 137.7 uW, 63.8 uW of it in registers
+       (flow/run.py on a copy with the RTL of commit 72eb756). The rest is
+       open (last entry).
+   * - Integrators at the block rate in their direct state, where each block
+       adds 4 and 10 times the lower integrators to the upper ones, gave
+       122.4 uW (`make flow`).
+     - Registers fell to 23.0 uW, but the five-operand 23-bit adder of the
+       third integrator and the flag counts, mapped by ABC's speed script,
+       took 87.5 uW of logic.
+     - The cube of a four-step boxcar as a prefilter, so that each integrator
+       at the block rate adds two operands, and ABC's area script: 86.0 uW.
+   * - At 86.0 uW, 42 hold buffers on the flag paths took 6.0 uW. With the
+       flag counts as full-adder trees, the port buffers left out and the
+       core filled to 60%, 48 of them took 8.1 uW (84.0 uW in all).
+     - Clock tree synthesis balanced the ungated sinks against the gated
+       branches with 11 to 15 delay buffers, which raised the latency of
+       every register. The flags have a least input delay of zero, so their
+       paths were padded, and the padding switches at 10 MHz. The option
+       -delay_buffer_derate 0 left the balancing as it was (84.0 uW).
+     - -no_insertion_delay in the tree's arguments: no delay buffers, 27
+       hold buffers of 3.4 uW, 75.0 uW.
+   * - ABC's area script still mapped 177 gates to sg13g2_nand2_2 and others
+       to double-strength NOR, AOI and inverter cells.
+     - Its mapping under the clock period chose them though the paths have
+       80 ns of slack, and their larger inputs switch with the data.
+     - These six cells on the dont_use list: 71.8 uW.
+   * - Blocks of eight steps gave 75.6 uW against 75.0 uW with four
+       (`make flow` on the same flow settings).
+     - The integrator registers and adders halve, but the prefilter's 22
+       taps, seven held steps and their clock gates take as much again.
+     - Blocks of four kept.
+   * - A clock tree of sg13g2_buf_1 gave 74.1 uW against 71.8 uW with
+       sg13g2_buf_2.
+     - The tree itself fell from 8.0 to 7.0 uW, but its latency rose and the
+       flag paths took 54 hold buffers (6.9 uW).
+     - sg13g2_buf_2 kept.
+   * - A core filled to 70% (place density 0.80) gave 72.1 uW against
+       71.8 uW at 60%.
+     - Not examined further. At this size the wires are short either way.
+     - 60% kept.
+   * - The decimator takes 71.8 uW at typ, past the 55 uW aimed at, so the
+       whole IP still misses the 200 uW row.
+     - Registers take 25.1 uW, of which 12.1 uW are the 69 integrator
+       registers at 2.5 MHz. Logic takes 38.7 uW: about 10 uW counting the
+       flags at 10 MHz with their hold buffers, about 12 uW in the block
+       sums and the first integrator, which settle twice a block, and 5.7 uW
+       in the carry sum. The clock tree takes 8.0 uW.
+     - Open, on the pending list with its figure.
    * - The power-down bench's operating point took 6.7 CPU-minutes once the
        decimator joined it.
      - Gmin stepping used about 2,000 Newton iterations before source

@@ -59,10 +59,10 @@ module decimator (
     // Phase and wake timer
     // -------------------------------------------------------------------------
 
-    // The phase counter starts 10 clocks short of a wrap, so it doubles as the
-    // wake timer. run rises on the first wrap, and the step of edge 11 is the
-    // first integrated. The hold also drops the flags of the first clock, which
-    // the taps compare against their cleared registers.
+    // The slot and block counters start 10 clocks short of a wrap, so together
+    // they are the wake timer. run rises on the first wrap, and the step of
+    // edge 11 is the first integrated. The hold also drops the flags of the
+    // first clock, which the taps compare against their cleared registers.
     localparam logic [5:0] START = 6'(64 - WAKE);
 
     logic [1:0] slot;
@@ -165,8 +165,10 @@ module decimator (
     // Sinc3 by 64 is the cube of a four-step boxcar followed by sinc3 by 16 at
     // the block rate. The boxcar cube has the taps 1 3 6 10 12 12 10 6 3 1, and
     // each block's four steps add to three block outputs: this one (near), the
-    // next (carry) and the one after (late). The steps reach these sums only in
-    // the block's last clock, so the adders behind them settle twice a block.
+    // next (carry) and the one after (late), which joins carry a block later.
+    // block_in is at most 15 * 64 = 960 in magnitude, so 11 bits hold every
+    // sum. The steps reach these sums only in the block's last clock, so the
+    // adders behind them settle twice a block.
     logic signed [4:0]  first, second, third, fourth;
     logic signed [10:0] near, carry, carry_held, block_in;
     logic signed [6:0]  late, late_held;

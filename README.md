@@ -70,7 +70,7 @@ the limit and its status.
 | model_agreement (% of span) | at most 1 | 0.024 | 0.019 | 0.065 | | met (same runs) |
 | logic_bench, logic_reset | 0 failures, 0 unknown bits | 0, 0 | | | | met (`signoff sim ... logic`) |
 | flow_setup, flow_hold (ns), flow_routed | at least 0, at least 0, 0 | 80.879, 0.1282, 0 | | | | met (`signoff sim ... flow`) |
-| power with the routed decimator (uW) | at most 200 | 299 (135.0 from the converter's transistors, 164 from the routed decimator) | | | | missed, pending |
+| power with the routed decimator (uW) | at most 200 | 206.8 (135.0 from the converter's transistors, 71.8 from the routed decimator by `make netlist`, added, not a convert run) | | | | missed, pending |
 
 The modulation depth m of the tuning current is 0.23 at typ, 0.30 at slow_cold and 0.18 at fast_hot
 (DC sweeps of the schematic). The ring's diode, NMOS copy and PMOS diode are rows in series of the
