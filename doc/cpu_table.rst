@@ -17,16 +17,17 @@ analysis. The whole-converter bench prints the user time and the peak
 resident memory of all its ngspice processes. `python3 -m measure.runtime`
 gathers both from the run folders and prints the table below.
 
-The following table gives each bench's figures in the CI run of commit 6296ef3 on a clean clone
-(`.ci/run`, 74.2 minutes of wall time, 263.3 CPU-minutes of user time by `time`), as
-`python3 -m measure.runtime build/signoff` prints them with the present code. The CPU table of
-that run itself printed no figure, because the script then also read the layout fault's LVS log.
-The core rows are the configuration signoff/core.toml, and a fault in brackets is a run of the
-planted fault.
+The following table gives each bench's figures in the CI run of commit 8ae3c1e on a clean clone
+(`.ci/run` with an empty HOME, 64.6 minutes of wall time, 278.0 CPU-minutes of user time by
+`time`), as that run printed them. Another job ran the decimator's flow on one or two cores
+for most of that run. The submission before it (commit 569c38b, the same benches but for the
+model fault's short windows) took 58.1 minutes in CI. The core rows are the configuration
+signoff/core.toml, and a fault in brackets is a run of the planted fault. The logic bench
+simulates RTL in Icarus and starts no ngspice process, so it shows no CPU time.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 8 12 16 12
+   :widths: 30 8 12 16 12
 
    * - Bench
      - Runs
@@ -35,61 +36,86 @@ planted fault.
      - Peak memory (MB)
    * - convert
      - 3
-     - 166.3
-     - 73.3
+     - 131.7
+     - 51.7
      - 1530
    * - core
      - 6
-     - 14.7
-     - 4.8
+     - 13.6
+     - 6.3
      - 125
+   * - flow
+     - 1
+     - 5.9
+     - 4.4
+     - 749
+   * - logic
+     - 1
+     - 0.0
+     - 0.0
+     - 14
+   * - logic (wrong_comb_delay)
+     - 1
+     - 0.0
+     - 0.0
+     - 14
+   * - model
+     - 3
+     - 19.3
+     - 7.8
+     - 92
+   * - model (shorted_degeneration)
+     - 3
+     - 18.2
+     - 6.8
+     - 92
    * - offset
      - 30
-     - 32.8
+     - 38.2
      - 1.6
-     - 72
+     - 71
    * - powerdown
      - 1
-     - 0.5
-     - 0.5
-     - 304
+     - 2.6
+     - 2.2
+     - 1763
    * - stability
      - 3
-     - 4.5
+     - 4.3
      - 2.1
      - 175
    * - startup
      - 3
-     - 0.9
+     - 0.8
      - 0.3
      - 28
    * - startup (dead_startup)
      - 3
-     - 0.8
-     - 0.3
+     - 0.7
+     - 0.2
      - 28
    * - supply
      - 3
-     - 19.5
-     - 8.7
+     - 16.7
+     - 7.9
      - 75
    * - tuning
      - 8
-     - 40.1
-     - 5.7
+     - 37.7
+     - 5.5
      - 74
    * - total
-     - 60
-     - 280.2
-     - 
-     - 
+     - 69
+     - 289.7
+     -
+     -
 
-The three convert runs take 59% of the CPU time and set the wall time. The
-fast_hot run alone took 73.3 minutes of wall time (17 restarts) and the typ
-run 58 minutes (10 restarts), each within half of the bench's 160-minute
-time-out. The whole run therefore ends about 14 minutes past the 60 minutes
-aimed at, and the pending list says so. Every other run took at most 8.7
-minutes, under a third of signoff's 30-minute default.
+The three convert runs take 45% of the CPU time and set the wall time. The longest, at
+fast_hot (11 restarts), took 51.7 minutes of wall time, within half of the bench's 160-minute
+time-out. The spec stage of the converter's configuration took 51.9 minutes and its planted
+faults 12.1 minutes after it. Every other run took at most 7.9 minutes, within half of its own
+time-out. The whole sign-off takes 289.7 CPU-minutes, past the 240 CPU-minutes of the plan's
+budget.
 
 1.2 Settled windows
 -------------------

@@ -330,8 +330,9 @@ fix and the row or run that covers it. README section 1 gives the figures.
      - moderate
      - Not changed in this pass. The 2.4% target stands for the mismatch
        record at slow_cold and fast_hot.
-     - Row offset at typ, and the mismatch record (make mismatch), which is
-       on the pending list until it is rerun on the present circuit.
+     - Row offset at typ, and the mismatch record (make mismatch, rerun on
+       commit 8af92a1: 2.90% at slow_cold and 2.59% at fast_hot), on the
+       pending list for the target.
    * - The convert bench stalled at slow_cold and neared its restart limit
        at fast_hot.
      - serious

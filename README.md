@@ -30,47 +30,55 @@ device generators, and every bench of the sign-off simulates it extracted.
 The figures below are simulated with the bias, regulator and taps blocks as schematics and the core
 as drawn and extracted (capacitance only), unless a line says schematic (signoff labels every row
 of the converter's configuration "on the schematic" because some of its cells are schematics). The
-sign-off rows come from the CI run of commit 6296ef3 on a clean clone (`.ci/run`, both
-configurations, 74.2 minutes of wall time, 263.3 CPU-minutes of user time by `time`). That run
-ended in SIGNOFF FAIL on two items, which the present commit mends:
+sign-off rows come from the CI run of commit 8ae3c1e on a clean clone (`.ci/run` with an empty
+HOME, both configurations, 64.6 minutes of wall time with the decimator's flow running beside it
+on one or two cores, 278.0 CPU-minutes of user time by `time`). That run ended in SIGNOFF OPEN for
+the converter, with the power row missed and listed, and SIGNOFF PASS for the core. All three
+planted faults of the converter and the layout fault of the core were caught.
 
-- wakeup at fast_hot read 2.086 us. The sensed differential current touched 1.07% above its
-  settled value for about 1 ns after each restart near 2.0 and 2.13 us, ripple from the rings'
-  edges that the 10 ps steps of a restart resolve. The rail and the sensed current are now judged on
-  their mean over one clock period, as the rings' frequency is. The present measurement, run on the
-  same records, gives the wakeup figures of the table.
-- The offset row gave no figure: sample 17 ran both rings about 20% slow, and its +FS window held 30
-  transitions where one whole period needs 31. Both windows of the offset bench are now about a third
-  longer. The offset figure of the table comes from `signoff sim signoff/vco_adc.toml offset
-  --corner typ` on the present deck, 30 samples.
-
-The CPU table printed no figure in that run, because measure.runtime took the layout fault's LVS
-log for a simulation log. It reads only simulation run folders now. The following table gives each
-row's worst figure at each corner it is held at (worst of both common modes where it has two), with
-the limit and its status.
+The following table gives each row's worst figure at each corner in that run, with the least margin
+to its limit in brackets (negative where it is missed), as `python3 -m measure.results --markdown`
+writes it from the run's values.csv. The datasheet's table is made from the same file. The logic and
+flow rows are simulated at no process corner and stand under typ.
 
 | Row | Limit | typ | slow_cold | fast_hot | fast_hot_low | Status |
 |---|---|---|---|---|---|---|
-| wakeup (us) | at most 1 | 0.639 | 0.782 | 0.624 | | met (present measurement on the CI records) |
-| wakeup_fast (us), stretch | at most 0.5 | 0.639 | 0.782 | 0.624 | | missed, printed only |
-| function (transitions missed) | 0 | 0 | 0 | 0 | | met |
-| function_typ (LSB) | at least 4 | 5.3 | | | | met |
-| power (uW) | at most 200 | 185.0 (135.0 from transistors and the decimator's 50 uW budget, before the routed decimator's power replaced the budget) | | | | see the last row |
-| inl (% of span) | at most 0.5 | 0.091 | 0.125 | 0.141 | 0.107 | met |
-| ring_fmin (MHz) | at least 0.5 | 1.637 | 1.019 | 2.419 | 2.308 | met |
-| ring_fmax (MHz) | at most 4 | 2.537 | 1.786 | 3.403 | 3.292 | met |
-| offset_nominal (% of span) | within 3 | 0.087 | -0.024 | -0.148 | -0.115 | met |
-| supply_shift (% of span) | at most 1 | 0.146 | 0.212 | 0.077 | | met |
-| offset (% of span, 30 samples) | \|mean\| + 3 sigma at most 3 | 2.43 (mean -0.09, sigma 0.78), schematic, `signoff sim` of the lengthened deck | | | | met (not in the CI run) |
-| stability (deg) | at least 45 | 77.1 | 77.7 | 83.5 | | met |
-| startup | 0.99 to 1.01 | 0.99999 to 1.00001, every corner | | | | met |
-| powerdown (uA) | at most 2 | | | 1.18 | | met |
-| core_fmin (MHz), core.toml | at least 0.5 | 1.637 | 1.019 | 2.420 | | met, SIGNOFF PASS |
-| sndr (dB), model | at least 48 (stretch 56) | 61.58 | 61.84 | 60.75 | | met, stretch met (`signoff sim ... model --corner C`, not yet in a CI run) |
-| model_agreement (% of span) | at most 1 | 0.024 | 0.019 | 0.065 | | met (same runs) |
-| logic_bench, logic_reset | 0 failures, 0 unknown bits | 0, 0 | | | | met (`signoff sim ... logic`) |
-| flow_setup, flow_hold (ns), flow_routed | at least 0, at least 0, 0 | 80.879, 0.1282, 0 | | | | met (`signoff sim ... flow`) |
-| power with the routed decimator (uW) | at most 200 | 206.8 (135.0 from the converter's transistors, 71.8 from the routed decimator by `make netlist`, added, not a convert run) | | | | missed, pending |
+| wakeup | at most 1 us | 0.6377 (+0.362) | 0.7821 (+0.218) | 0.6156 (+0.384) |  | met |
+| wakeup_fast | at most 0.5 us | 0.6377 (-0.138) | 0.7821 (-0.282) | 0.6156 (-0.116) |  | stretch, missed |
+| inl | at most 0.5 % | 0.09122 (+0.409) | 0.1249 (+0.375) | 0.1408 (+0.359) | 0.1073 (+0.393) | met |
+| ring_fmin | at least 0.5 MHz | 1.637 (+1.14) | 1.019 (+0.519) | 2.419 (+1.92) | 2.308 (+1.81) | met |
+| ring_fmax | at most 4 MHz | 2.537 (+1.46) | 1.786 (+2.21) | 3.403 (+0.597) | 3.292 (+0.708) | met |
+| supply_shift | at most 1 % | 0.1456 (+0.854) | 0.2123 (+0.788) | 0.07746 (+0.923) |  | met |
+| offset | -3 to 3 % | -2.428 (+0.572) |  |  |  | met |
+| offset_nominal | -3 to 3 % | 0.08735 (+2.91) | -0.02354 (+2.98) | -0.148 (+2.85) | -0.115 (+2.88) | met |
+| power | at most 200 uW | 299 (-99) |  |  |  | missed |
+| powerdown | at most 2 uA |  |  | 1.347 (+0.653) |  | met |
+| function | at most 0 transitions | 0 (+0) | 0 (+0) | 0 (+0) |  | met |
+| function_typ | at least 4 LSB | 5.267 (+1.27) |  |  |  | met |
+| stability | at least 45 deg | 77.08 (+32.1) | 77.65 (+32.7) | 83.51 (+38.5) |  | met |
+| startup | 0.99 to 1.01 | 1 (+0.00999) | 1 (+0.00999) | 1 (+0.00999) |  | met |
+| sndr | at least 48 dB | 61.58 (+13.6) | 61.84 (+13.8) | 60.75 (+12.8) |  | met |
+| sndr_stretch | at least 56 dB | 61.58 (+5.58) | 61.84 (+5.84) | 60.75 (+4.75) |  | stretch, met |
+| model_agreement | at most 1 % | 0.02401 (+0.976) | 0.01863 (+0.981) | 0.06506 (+0.935) |  | met |
+| logic_bench | at most 0 checks | 0 (+0) |  |  |  | met |
+| logic_reset | at most 0 bits | 0 (+0) |  |  |  | met |
+| flow_setup | at least 0 ns | 80.88 (+80.9) |  |  |  | met |
+| flow_hold | at least 0 ns | 0.1282 (+0.128) |  |  |  | met |
+| flow_routed | at most 0 violations | 0 (+0) |  |  |  | met |
+
+The decimator changed after that run. Its integrators now advance once per block of four clocks
+behind a boxcar-cube prefilter (doc/decimator.rst), and its words are the same bit for bit in the
+logic bench. The rows that the change touches come from these runs on the merged design:
+
+| Row | Figure | Run |
+|---|---|---|
+| power | 206.9 uW (135.03 uW from the converter's transistors in the CI run's convert bench at typ, plus 71.83 uW of the routed decimator); missed, pending | `make netlist` (flow/decimator_power.toml), added to the CI run's figure, not a convert run |
+| logic_bench, logic_reset | 0 failures in 62 words, 0 unknown bits, first valid word at edge 202 | `signoff sim signoff/vco_adc.toml logic --corner typ` |
+| flow_setup, flow_hold, flow_routed | 80.41 ns (slow), 0.1144 ns (fast), 0 violations | `make netlist` |
+| powerdown | 1.3474 uA at fast_hot | `signoff sim signoff/vco_adc.toml powerdown --corner fast_hot` |
+
+The offset row is held at typ alone. The 30-sample records at slow_cold and fast_hot are in section
+1.2.
 
 The modulation depth m of the tuning current is 0.23 at typ, 0.30 at slow_cold and 0.18 at fast_hot
 (DC sweeps of the schematic). The ring's diode, NMOS copy and PMOS diode are rows in series of the
@@ -85,8 +93,9 @@ and 24 mV inside triode; it sets both drains of its stage alike. The lowest sour
 stays at least 291 mV above vss at every corner, and the drains at least 337 mV above the highest
 source.
 
-The planted faults: dead_startup is caught by the startup row, and missing_contact by LVS of the
-core, in the CI run of commit 6296ef3.
+The planted faults in the CI run of commit 8ae3c1e: dead_startup is caught by the startup row,
+wrong_comb_delay by logic_bench, shorted_degeneration by sndr (43.6, 38.1 and 49.0 dB at typ,
+slow_cold and fast_hot), and missing_contact by LVS of the core.
 
 ### 1.1 Whole-converter transient
 
@@ -105,7 +114,7 @@ deck adds mid-scale for 0.55 us, because supply power is a row at typ alone. The
 | settle_us | latest of the rail, the differential current through the rings' 10 kOhm sense resistors, and the rings' differential frequency, each within 1% of its settled value after en |
 | missed | transitions lost or doubled by the detectors over the +FS and -FS samples, against the rings' own tap edges |
 | span_lsb | mean differential count per sample at +FS less that at -FS |
-| supply_uw | supply power over three clock periods at mid-scale, plus the decimator's 50 uW budget |
+| supply_uw | supply power over three clock periods at mid-scale, plus the routed decimator's typical power from flow/decimator_power.toml (`make netlist`) |
 
 The rings' differential frequency comes from runs of three stage delays of each ring, each run
 compared with the runs that start at the same tap and edge between the wake-up limit and the end of
@@ -130,9 +139,12 @@ The following table gives the runs of the convert bench, the first three and the
 | typ, commit 8209ed5, core of commit c20ecd1 | settle_us 0.610 (rail 0.430, current 0.524, rings 0.610), missed 0, span_lsb 5.3, supply_uw 184.9; 3 restarts, 53.6 CPU-minutes, 1.41 GB |
 | slow_cold, same | settle_us 0.781 (rail 0.593, current 0.738, rings 0.781), missed 0, span_lsb 4.7, supply_uw 139.7; 7 restarts, 48.4 CPU-minutes, 1.29 GB |
 | fast_hot, same | settle_us 0.630 (rail 0.317, current 0.362, rings 0.630), missed 0, span_lsb 5.9, supply_uw 299.4; 15 restarts, 76.1 CPU-minutes, 1.55 GB |
-| typ, CI run of commit 6296ef3 (section 1) | settle_us 0.639 (rail 0.436, current 0.546, rings 0.639, present measurement), missed 0, span_lsb 5.3, supply_uw 185.0; 10 restarts, 54.4 CPU-minutes, 58 minutes of wall time, 1.38 GB |
+| typ, CI run of commit 6296ef3 | settle_us 0.639 (rail 0.436, current 0.546, rings 0.639, present measurement), missed 0, span_lsb 5.3, supply_uw 185.0 (with the 50 uW budget then); 10 restarts, 54.4 CPU-minutes, 58 minutes of wall time, 1.38 GB |
 | slow_cold, same | settle_us 0.782 (rail 0.586, current 0.754, rings 0.782), missed 0, span_lsb 4.7, supply_uw 139.7; 7 restarts, 43.0 CPU-minutes, 46 minutes, 1.31 GB |
 | fast_hot, same | settle_us 0.624 (rail 0.322, current 0.331, rings 0.624; 2.086 as that run read it), missed 0, span_lsb 5.9, supply_uw 299.3; 17 restarts, 69.0 CPU-minutes, 73 minutes, 1.53 GB |
+| typ, CI run of commit 8ae3c1e (section 1) | settle_us 0.638 (rail 0.437, current 0.545, rings 0.638), missed 0, span_lsb 5.27, supply_uw 299.0 (135.03 from the transistors and 164.0 from the decimator of that commit); 9 restarts, 47.0 CPU-minutes, 1.38 GB |
+| slow_cold, same | settle_us 0.782 (rail 0.586, current 0.754, rings 0.782), missed 0, span_lsb 4.7; 7 restarts, 36.9 CPU-minutes, 1.31 GB |
+| fast_hot, same | settle_us 0.616 (rail 0.322, current 0.332, rings 0.616), missed 0, span_lsb 6.0; 11 restarts, 47.8 CPU-minutes, 51.7 minutes of wall time, 1.53 GB |
 | slow_cold, every window twice as late (`make convert-late`), commit 8209ed5 with the present core | settle_us 0.785, missed 0, span_lsb 4.6, supply_uw 139.7; 5 restarts, 67 CPU-minutes, 1.31 GB |
 
 Opened twice as late, the windows moved span_lsb by 0.1 LSB and settle_us by 0.003 us against the
@@ -213,9 +225,9 @@ The runs on this layout are given in the following table.
 
 These are the figures of the same bench on the earlier layout of commit c20ecd1 (1.637 and 1.657 MHz). A placement that split the
 sinks, tails, level shifts and switches into halves gave 1.267 and 1.284 MHz on the same bench
-(doc/failures.rst). The CI run of section 1 (commit 6296ef3) simulated this layout at every corner:
+(doc/failures.rst). The CI run of section 1 (commit 8ae3c1e) simulated this layout at every corner:
 core.toml ended in SIGNOFF PASS with DRC, LVS, the layout fault and core_fmin of 1.637, 1.019 and
-2.420 MHz at typ, slow_cold and fast_hot. doc/core_layout.png is drawn from the GDS by
+2.42 MHz at typ, slow_cold and fast_hot. doc/core_layout.png is drawn from the GDS by
 layout/plot.py (`make plot`).
 
 ### 1.4 Settled DC windows
