@@ -45,8 +45,13 @@ def run_folder(spec, bench, corner, table, suffix=""):
     return found[0]
 
 
-def footer(figure, run):
-    figure.text(0.01, 0.01, f"{run}; drawn by measure.plots", fontsize=7, color="0.4")
+def save(figure, source, path):
+    """Footer naming the run and this script, then the PNG."""
+    figure.text(0.01, 0.01, f"{source}; drawn by measure.plots", fontsize=7, color="0.4")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    return path
 
 
 # -----------------------------------------------------------------------------
@@ -72,12 +77,7 @@ def tuning_curves(spec, out, run):
         axes.grid(True, alpha=0.3)
     rings.legend(fontsize=7, ncol=2)
     difference.legend(fontsize=7)
-    footer(figure, f"{run}, tuning bench at vcm 0.77 V, core extracted")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    path = out / "tuning_curves.png"
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
-    return path
+    return save(figure, f"{run}, tuning bench at vcm 0.77 V, core extracted", out / "tuning_curves.png")
 
 
 def wakeup(spec, out, run):
@@ -102,12 +102,7 @@ def wakeup(spec, out, run):
     rail_axes.set(xlabel="time after en (us)", ylabel="rail (V)", title="Ring rail")
     current_axes.set(xlabel="time after en (us)", ylabel="iA - iB (uA), 100 ns mean",
                      title="Differential tuning current, +FS")
-    footer(figure, f"{run}, convert bench, core extracted")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    path = out / "wakeup.png"
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
-    return path
+    return save(figure, f"{run}, convert bench, core extracted", out / "wakeup.png")
 
 
 def spectrum_levels(words):
@@ -140,12 +135,8 @@ def spectrum(spec, out, run):
                    f"SNDR {sndr(words, TONE_BIN, int(BAND_HZ / (WORD_HZ / WORDS))):.1f} dB in 20 kHz")
     axes.set_ylim(-140, 5)
     axes.grid(True, which="both", alpha=0.3)
-    footer(figure, f"{run}, model bench at typ (model fitted on the extracted core; noise an estimate)")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    path = out / "spectrum.png"
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
-    return path
+    return save(figure, f"{run}, model bench at typ (model fitted on the extracted core; noise an estimate)",
+                out / "spectrum.png")
 
 
 PLOTS = (tuning_curves, spectrum, wakeup)
