@@ -204,5 +204,11 @@ The flow maps the logic with ABC's area script, without the double-strength
 NAND, NOR, AOI and inverter cells, leaves the ports unbuffered and builds the
 clock tree of sg13g2_buf_2 without latency balancing of the gated branches
 (flow/config.mk). Design failures, section 1.7, gives the earlier steps and
-their figures.
+their figures. The first build, with its three integrators at the 10 MHz clock
+as the plan has them, took 164 uW, and the same structure with the present
+flow settings about 138 uW, because each register clocked on every edge costs
+about 0.63 uW whether or not its data changes. The decimator's budget is
+50 uW, so the integrators were moved to the block rate. The whole IP still
+misses the 200 uW row by 6.9 uW, and the pending list of the sign-off carries
+it.
 
