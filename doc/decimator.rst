@@ -84,7 +84,7 @@ word. Each flag count is a tree of eleven full adders.
 
 Each word is taken on the edge that samples its last step, without pipeline
 latency. Only the slot counter (two bits) and valid run on every clock edge.
-Six instances of the kit's latch clock gate (sg13g2_lgcp_1) clock the rest, as
+Five instances of the kit's latch clock gate (sg13g2_lgcp_1) clock the rest, as
 listed in the following table.
 
 .. list-table::
@@ -107,7 +107,7 @@ listed in the following table.
 The flow's platform lists this cell as dont_use, which keeps the tools from
 choosing it, and Yosys keeps the instances of the RTL as they are. Yosys reads
 the RTL with read_slang or its own reader once the kit's Liberty is loaded,
-which defines the cell. The slot and block counters start 10 clocks short of
+which defines the cell. The slot and block counters start 6 clocks short of
 a wrap after reset and form the wake timer, and run rises on their first wrap.
 The steps of the wake hold are forced to zero.
 
@@ -120,18 +120,23 @@ rising clock edge at which rst_n is high.
 
    * - Edges after release
      - Event
-   * - 1 to 10
+   * - 1 to 6
      - wake hold, flags ignored (the flags of the first clock, which the taps
        compare against cleared registers, reach the decimator on edge 2)
-   * - 11
+   * - 7
      - first step integrated
-   * - 202
-     - first valid word, 19.2 us after the hold, from steps 11 to 202
-   * - 202 + 64 k
+   * - 198
+     - first valid word, 19.2 us after the hold, from steps 9 to 198 (the
+       filter's 190 taps, so steps 7 and 8 carry no weight in it)
+   * - 198 + 64 k
      - every later word
 
-The taps block releases rst_n on the second rising edge after en at the
-earliest, so the hold never ends before 1 us after en. The first two words
+The taps block releases rst_n 0.35 to 0.55 us after en (convert bench at
+fast_hot and slow_cold), so the first integrated step covers the clock period
+that ends 1.0 to 1.2 us after en, after the analog path has settled at every
+corner, and the first valid word leaves 20.1 to 20.3 us after en. A hold of
+10 clocks, as first built, put it 20.5 to 20.7 us after en, 0.4 us later than
+the plan's 20.2 us. The first two words
 after the hold are not flagged, because they still hold the cleared history
 of the combs.
 
@@ -149,7 +154,7 @@ for 2800 clocks and then, after a power-down, with -180 mV held for 1500
 clocks, which wraps the integrators within the first word. It keeps its own
 sinc3 reference, a 190-tap FIR of three convolved boxcars over the flags that
 it reads, and checks every word, the edge of every strobe (none before
-edge 202), the outputs in reset and power-down, and the gated outputs. The
+edge 198), the outputs in reset and power-down, and the gated outputs. The
 reset test (tb/decimator_reset_tb.sv) starts with unknown state, inputs and
 reset in power-down, asserts reset, releases it with unknown flags through the
 wake hold and counts the output bits that are ever unknown afterwards.
@@ -177,7 +182,9 @@ The results are given in the following table.
 The flow (`make netlist`, flow/run.py) takes the routed decimator's power at
 the typical Liberty corner (1.20 V, 25 C) from an Icarus run of the routed
 netlist with both rings at 1.8 MHz, the activity of mid-scale. The run of the
-present design gives the figures in the following table.
+present design gives the figures in the following table. The largest parts
+are from the run of the same design with a wake hold of 10 clocks, whose
+groups came within 1.2 uW of these.
 
 .. list-table::
    :header-rows: 1
@@ -187,18 +194,18 @@ present design gives the figures in the following table.
      - Power (uW)
      - Largest parts
    * - Registers and clock gates
-     - 25.1
+     - 24.1
      - 69 integrator registers at 2.5 MHz, 12.1 uW
    * - Logic
-     - 38.7
+     - 38.4
      - flag counts at 10 MHz with their hold buffers, about 10 uW, block sums
        and first integrator, about 12 uW
    * - Clock tree
-     - 8.0
+     - 8.1
      - block_clk branch, 3.5 uW
    * - Total
-     - 71.8
-     - setup slack 80.4 ns (slow), hold slack 0.114 ns (fast), no violations
+     - 70.6
+     - setup slack 80.4 ns (slow), hold slack 0.105 ns (fast), no violations
 
 The flow maps the logic with ABC's area script, without the double-strength
 NAND, NOR, AOI and inverter cells, leaves the ports unbuffered and builds the
@@ -209,6 +216,6 @@ as the plan has them, took 164 uW, and the same structure with the present
 flow settings about 138 uW, because each register clocked on every edge costs
 about 0.63 uW whether or not its data changes. The decimator's budget is
 50 uW, so the integrators were moved to the block rate. The whole IP still
-misses the 200 uW row by 6.9 uW, and the pending list of the sign-off carries
+misses the 200 uW row by 5.6 uW, and the pending list of the sign-off carries
 it.
 

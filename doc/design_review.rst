@@ -348,3 +348,43 @@ fix and the row or run that covers it. README section 1 gives the figures.
        corner, and the post refuses an AC point that is not the running one
        (en up, rings held, rail and load current within 1% of target).
      - Row stability, with the rail and load current printed for each load.
+
+5 Review of the decimator at the block rate
+===========================================
+
+The decimator's integrators were moved from the 10 MHz clock to the block
+rate of four clocks behind a boxcar-cube prefilter, which changes the plan, so
+the change was reviewed by a reviewer who had no part in it, from the
+requirements and the changed design. The equivalence with a direct-form
+sinc3 by 64 held bit for bit in Icarus on the RTL, the Yosys netlist and the
+routed netlist with its SDF delays at the slow and fast corners, over random,
+full-scale, alternating and reset-interrupted step sequences. The clock gates'
+enables come from registers of the same clock through each gate's latch, with
+at least 0.13 ns of gating hold slack at the fast corner. The following table
+gives the failing cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The wake hold counted 10 clocks from rst_n, which the taps release
+       0.35 to 0.55 us after en, so the first valid word left 20.5 to 20.7 us
+       after en against the plan's 20.2 us (1 us of settling and 19.2 us).
+       The clock-rate design had the same hold.
+     - minor
+     - A hold of 6 clocks from rst_n. The first integrated step covers the
+       clock period that ends 1.0 to 1.2 us after en, after the analog path
+       has settled at every corner (0.78 us at slow_cold), and the first
+       valid word leaves at edge 198, 20.1 to 20.3 us after en.
+     - Row logic_bench (first word at edge 198, none before), and the
+       convert bench's settle_us at every corner.
+   * - The decimator's description named six clock gates, where the design
+       has five, and gave the first valid word's steps as 11 to 202, where
+       the filter's 190 taps take steps 13 to 202.
+     - minor
+     - Corrected, for the hold of 6 clocks (steps 9 to 198).
+     - Decimator description, section 2.

@@ -683,7 +683,8 @@ simulations in ngspice at the corner named.
        71.8 uW at 60%.
      - Not examined further. At this size the wires are short either way.
      - 60% kept.
-   * - The decimator takes 71.8 uW at typ, past the 55 uW aimed at, so the
+   * - The decimator takes 71.8 uW at typ (70.6 uW with the wake hold of 6
+       clocks), past the 55 uW aimed at, so the
        whole IP still misses the 200 uW row.
      - Registers take 25.1 uW, of which 12.1 uW are the 69 integrator
        registers at 2.5 MHz. Logic takes 38.7 uW: about 10 uW counting the

@@ -20,7 +20,7 @@ module decimator (
     // 30,720 in magnitude, so it never overflows 16 bits.
     localparam int WIDTH   = 23;
     localparam int SHIFT   = 7;
-    localparam int WAKE    = 10;
+    localparam int WAKE    = 6;
     localparam int BLOCK   = 4;
 
     // -------------------------------------------------------------------------
@@ -59,10 +59,14 @@ module decimator (
     // Phase and wake timer
     // -------------------------------------------------------------------------
 
-    // The slot and block counters start 10 clocks short of a wrap, so together
+    // The slot and block counters start 6 clocks short of a wrap, so together
     // they are the wake timer. run rises on the first wrap, and the step of
-    // edge 11 is the first integrated. The hold also drops the flags of the
-    // first clock, which the taps compare against their cleared registers.
+    // edge 7 is the first integrated. The taps release rst_n 0.35 to 0.55 us
+    // after en, so that step covers the clock period that ends 1.0 to 1.2 us
+    // after en, when the analog path has settled at every corner (0.78 us at
+    // the latest). The hold also
+    // drops the flags of the first clock, which the taps compare against their
+    // cleared registers.
     localparam logic [5:0] START = 6'(64 - WAKE);
 
     logic [1:0] slot;

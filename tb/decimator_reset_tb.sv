@@ -9,7 +9,7 @@ module decimator_reset_tb;
     localparam int SEED     = 7;
     localparam int DOWN     = 20;
     localparam int HELD     = 5;
-    localparam int WAKE     = 10;
+    localparam int WAKE     = 6;
     localparam int CLOCKS   = 600;
     localparam int OUTPUTS  = 34;
 

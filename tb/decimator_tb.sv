@@ -6,7 +6,7 @@
 
 module decimator_tb;
 
-    localparam int    WAKE      = 10;
+    localparam int    WAKE      = 6;
     localparam int    RATIO     = 64;
     localparam int    TAPS      = 3 * RATIO - 2;
     localparam int    SHIFT     = 7;
@@ -92,8 +92,8 @@ module decimator_tb;
 
     // The flags and rst_n are read at the falling edge, mid-cycle, and belong to
     // the rising edge that follows. Edge 1 is the first with rst_n high. The
-    // flags of edges 1 to 10 fall in the wake hold. Word m takes the steps of
-    // edges 11 to 10 + 64 m and is due on the last of them, from word 3 on.
+    // flags of edges 1 to 6 fall in the wake hold. Word m takes the steps of
+    // edges 7 to 6 + 64 m and is due on the last of them, from word 3 on.
     int steps [$];
     int edge_count = 0;
     int expected   = 0;

@@ -67,15 +67,18 @@ flow rows are simulated at no process corner and stand under typ.
 | flow_routed | at most 0 violations | 0 (+0) |  |  |  | met |
 
 The decimator changed after that run. Its integrators now advance once per block of four clocks
-behind a boxcar-cube prefilter (doc/decimator.rst), and its words are the same bit for bit in the
-logic bench. The rows that the change touches come from these runs on the merged design:
+behind a boxcar-cube prefilter (doc/decimator.rst), whose words are the same bit for bit as those of
+the clock-rate design, and its wake hold is 6 clocks from rst_n instead of 10, so the first valid
+word leaves 20.1 to 20.3 us after en. The rows that the change touches come from these runs on the
+present design:
 
 | Row | Figure | Run |
 |---|---|---|
-| power | 206.9 uW (135.03 uW from the converter's transistors in the CI run's convert bench at typ, plus 71.83 uW of the routed decimator); missed, pending | `make netlist` (flow/decimator_power.toml), added to the CI run's figure, not a convert run |
-| logic_bench, logic_reset | 0 failures in 62 words, 0 unknown bits, first valid word at edge 202 | `signoff sim signoff/vco_adc.toml logic --corner typ` |
-| flow_setup, flow_hold, flow_routed | 80.41 ns (slow), 0.1144 ns (fast), 0 violations | `make netlist` |
+| power | 205.6 uW (135.03 uW from the converter's transistors in the CI run's convert bench at typ, plus 70.61 uW of the routed decimator); missed, pending | `make netlist` (flow/decimator_power.toml), added to the CI run's figure, not a convert run |
+| logic_bench, logic_reset | 0 failures in 62 words, 0 unknown bits, first valid word at edge 198 | `signoff sim signoff/vco_adc.toml logic --corner typ` |
+| flow_setup, flow_hold, flow_routed | 80.41 ns (slow), 0.1047 ns (fast), 0 violations | `make netlist` |
 | powerdown | 1.3474 uA at fast_hot | `signoff sim signoff/vco_adc.toml powerdown --corner fast_hot` |
+| sndr, model_agreement | 61.57 dB, 0.024% at typ | `signoff sim signoff/vco_adc.toml model --corner typ` |
 
 The offset row is held at typ alone. The 30-sample records at slow_cold and fast_hot are in section
 1.2.
