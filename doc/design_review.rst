@@ -172,7 +172,7 @@ README gives the figures of each run named here.
        accepted point, with a 0.25 ns maximum step.
      - Convert bench (rows wakeup, function, function_typ, power) at typ,
        slow_cold and fast_hot, outside the sign-off for its CPU time.
-   * - Untrimmed offset of 7.6 to 8.0% of span (|mean| + 3 sigma), two
+   * - Untrimmed offset of 7.6 to 8.0% of span (\|mean\| + 3 sigma), two
        thirds of the variance from separate bias outputs for the two stages.
      - serious
      - Each ring sums one drain of each stage, so every term common to one

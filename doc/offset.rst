@@ -49,7 +49,7 @@ each run on the present circuit.
 
    * - Run
      - Netlist
-     - |mean| + 3 sigma (% of span)
+     - \|mean\| + 3 sigma (% of span)
    * - Row offset, typ, `signoff sim signoff/vco_adc.toml offset --corner typ`
      - extracted core
      - 2.11 (mean -0.00, sigma 0.70)
