@@ -17,13 +17,11 @@ analysis. The whole-converter bench prints the user time and the peak
 resident memory of all its ngspice processes. `python3 -m measure.runtime`
 gathers both from the run folders and prints the table below.
 
-The following table gives each bench's figures in the CI run of commit 8ae3c1e on a clean clone
-(`.ci/run` with an empty HOME, 64.6 minutes of wall time, 278.0 CPU-minutes of user time by
-`time`), as that run printed them. Another job ran the decimator's flow on one or two cores
-for most of that run. The submission before it (commit 569c38b, the same benches but for the
-model fault's short windows) took 58.1 minutes in CI. The core rows are the configuration
-signoff/core.toml, and a fault in brackets is a run of the planted fault. The logic bench
-simulates RTL in Icarus and starts no ngspice process, so it shows no CPU time.
+The following table gives each bench's figures in the CI run of commit e0c0216 on a clean clone
+(`.ci/run` with an empty HOME and nothing else running, 58.0 minutes of wall time, 259.6
+CPU-minutes of user time by `time`), as that run printed them. The core rows are the
+configuration signoff/core.toml, and a fault in brackets is a run of the planted fault. The
+logic bench simulates RTL in Icarus and starts no ngspice process, so it shows no CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -36,19 +34,19 @@ simulates RTL in Icarus and starts no ngspice process, so it shows no CPU time.
      - Peak memory (MB)
    * - convert
      - 3
-     - 131.7
-     - 51.7
+     - 122.4
+     - 45.0
      - 1530
    * - core
      - 6
-     - 13.6
-     - 6.3
-     - 125
+     - 10.8
+     - 3.9
+     - 127
    * - flow
      - 1
-     - 5.9
-     - 4.4
-     - 749
+     - 5.7
+     - 3.9
+     - 788
    * - logic
      - 1
      - 0.0
@@ -61,61 +59,62 @@ simulates RTL in Icarus and starts no ngspice process, so it shows no CPU time.
      - 14
    * - model
      - 3
-     - 19.3
-     - 7.8
+     - 18.4
+     - 7.0
      - 92
    * - model (shorted_degeneration)
      - 3
      - 18.2
-     - 6.8
+     - 7.1
      - 92
    * - offset
      - 30
-     - 38.2
-     - 1.6
+     - 31.5
+     - 1.2
      - 71
    * - powerdown
      - 1
-     - 2.6
-     - 2.2
-     - 1763
+     - 2.3
+     - 1.9
+     - 1862
    * - stability
      - 3
-     - 4.3
-     - 2.1
+     - 3.4
+     - 1.5
      - 175
    * - startup
-     - 3
-     - 0.8
-     - 0.3
-     - 28
-   * - startup (dead_startup)
      - 3
      - 0.7
      - 0.2
      - 28
+   * - startup (dead_startup)
+     - 3
+     - 0.8
+     - 0.3
+     - 28
    * - supply
      - 3
-     - 16.7
-     - 7.9
+     - 13.9
+     - 6.4
      - 75
    * - tuning
      - 8
-     - 37.7
-     - 5.5
+     - 30.7
+     - 4.3
      - 74
    * - total
      - 69
-     - 289.7
+     - 258.9
      -
      -
 
-The three convert runs take 45% of the CPU time and set the wall time. The longest, at
-fast_hot (11 restarts), took 51.7 minutes of wall time, within half of the bench's 160-minute
-time-out. The spec stage of the converter's configuration took 51.9 minutes and its planted
-faults 12.1 minutes after it. Every other run took at most 7.9 minutes, within half of its own
-time-out. The whole sign-off takes 289.7 CPU-minutes, past the 240 CPU-minutes of the plan's
-budget.
+The three convert runs take 47% of the CPU time and set the wall time. The longest, at
+fast_hot, took 45.0 minutes of wall time, within half of the bench's 160-minute time-out. The
+spec stage of the converter's configuration took 45.1 minutes and its planted faults 12.3
+minutes after it. Every other run took at most 7.1 minutes, within half of its own time-out.
+The whole sign-off takes 258.9 CPU-minutes, past the 240 CPU-minutes of the plan's budget. The
+CI run of commit 8ae3c1e, whose figures the README and the datasheet give, took 64.6 minutes
+and 289.7 CPU-minutes while the decimator's flow ran beside it on one or two cores.
 
 1.2 Settled windows
 -------------------
