@@ -47,6 +47,7 @@ SKIP_WORDS = 16
 TONE_BIN = 101
 TONE_DBFS = -6.0
 BAND_HZ = 20e3
+BAND_BINS = int(BAND_HZ / (WORD_HZ / WORDS))
 
 # agreement runs of the model at each check input
 AGREEMENT_CLOCKS = 200
@@ -574,9 +575,8 @@ def bench(folder, header, netlist, root):
                   plusargs=[f"+noise={folder / 'model_noise_hz.txt'}"], libraries=kit_models())
     words = words_of(text, WORDS + SKIP_WORDS)[SKIP_WORDS:]
     np.savetxt(folder / "model_words.txt", words, fmt="%d")
-    band_bins = int(BAND_HZ / (WORD_HZ / WORDS))
-    figure = sndr(words, TONE_BIN, band_bins)
-    note(f"tone {tone:.2f} Hz at {TONE_DBFS:.0f} dBFS, {WORDS} words, band {band_bins} bins, "
+    figure = sndr(words, TONE_BIN, BAND_BINS)
+    note(f"tone {tone:.2f} Hz at {TONE_DBFS:.0f} dBFS, {WORDS} words, band {BAND_BINS} bins, "
          f"noise from the estimate above, seed {NOISE_SEED}")
     report("sndr_db", figure)
 

@@ -19,7 +19,7 @@ import numpy as np  # noqa: E402
 
 from . import MeasureError  # noqa: E402
 from .figures import moving_average  # noqa: E402
-from .model import BAND_HZ, TONE_BIN, TONE_DBFS, WORD_HZ, WORDS, sndr  # noqa: E402
+from .model import BAND_BINS, BAND_HZ, TONE_BIN, TONE_DBFS, WORD_HZ, WORDS, sndr  # noqa: E402
 from .post import CLOCK_PERIOD, SENSE_OHMS, STEP_OPEN, WAKE_OPEN, dc_windows, enable_time, ring_frequencies  # noqa: E402
 from .wave import read  # noqa: E402
 
@@ -132,7 +132,7 @@ def spectrum(spec, out, run):
     tone = TONE_BIN * WORD_HZ / WORDS
     axes.set(xlabel="frequency (kHz)", ylabel="dBFS (Hann window)",
              title=f"Model output, {tone / 1e3:.2f} kHz at {TONE_DBFS:.0f} dBFS, typ: "
-                   f"SNDR {sndr(words, TONE_BIN, int(BAND_HZ / (WORD_HZ / WORDS))):.1f} dB in 20 kHz")
+                   f"SNDR {sndr(words, TONE_BIN, BAND_BINS):.1f} dB in 20 kHz")
     axes.set_ylim(-140, 5)
     axes.grid(True, which="both", alpha=0.3)
     return save(figure, f"{run}, model bench at typ (model fitted on the extracted core; noise an estimate)",

@@ -112,11 +112,16 @@ def summary(found, corners, rows):
     return lines
 
 
-def table(found, corners, rows, run):
-    lines = [
+def introduction(run):
+    return [
         f"The following table gives each row's worst figure at each corner in {run}, with the",
         "least margin to its limit in brackets (negative where it is missed).",
         "",
+    ]
+
+
+def table(found, corners, rows, run):
+    lines = introduction(run) + [
         ".. list-table::",
         "   :header-rows: 1",
         "",
@@ -131,10 +136,7 @@ def table(found, corners, rows, run):
 
 
 def markdown(found, corners, rows, run):
-    lines = [
-        f"The following table gives each row's worst figure at each corner in {run}, with the",
-        "least margin to its limit in brackets (negative where it is missed).",
-        "",
+    lines = introduction(run) + [
         "| Row | Limit | " + " | ".join(corners) + " | Status |",
         "|---" * (len(corners) + 3) + "|",
     ]

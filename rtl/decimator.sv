@@ -64,9 +64,8 @@ module decimator (
     // edge 7 is the first integrated. The taps release rst_n 0.35 to 0.55 us
     // after en, so that step covers the clock period that ends 1.0 to 1.2 us
     // after en, when the analog path has settled at every corner (0.78 us at
-    // the latest). The hold also
-    // drops the flags of the first clock, which the taps compare against their
-    // cleared registers.
+    // the latest). The hold also drops the flags of the first clock, which the
+    // taps compare against their cleared registers.
     localparam logic [5:0] START = 6'(64 - WAKE);
 
     logic [1:0] slot;
