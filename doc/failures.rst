@@ -692,6 +692,14 @@ simulations in ngspice at the corner named.
        sums and the first integrator, which settle twice a block, and 5.7 uW
        in the carry sum. The clock tree takes 8.0 uW.
      - Open, on the pending list with its figure.
+   * - The first valid word left 20.5 to 20.7 us after en, where the plan
+       has 20.2 us (1 us of settling and 19.2 us), in a review of the
+       block-rate decimator against the convert bench's rst_n times.
+     - The wake hold counted 10 clocks from rst_n, which the taps release
+       0.35 to 0.55 us after en.
+     - A hold of 6 clocks from rst_n: first valid word at edge 198, 20.1 to
+       20.3 us after en, with the first integrated step after settling at
+       every corner (logic bench, CI run of commit e0c0216).
    * - The power-down bench's operating point took 6.7 CPU-minutes once the
        decimator joined it.
      - Gmin stepping used about 2,000 Newton iterations before source

@@ -78,7 +78,7 @@ present design:
 | logic_bench, logic_reset | 0 failures in 62 words, 0 unknown bits, first valid word at edge 198 | `signoff sim signoff/vco_adc.toml logic --corner typ` |
 | flow_setup, flow_hold, flow_routed | 80.41 ns (slow), 0.1047 ns (fast), 0 violations | `make netlist` |
 | powerdown | 1.3474 uA at fast_hot | `signoff sim signoff/vco_adc.toml powerdown --corner fast_hot` |
-| sndr, model_agreement | 61.57 dB, 0.024% at typ | `signoff sim signoff/vco_adc.toml model --corner typ` |
+| sndr, model_agreement | 61.57 dB, 0.024% at typ (model fitted on the extracted core) | `signoff sim signoff/vco_adc.toml model --corner typ` |
 
 The offset row is held at typ alone. The 30-sample records at slow_cold and fast_hot are in section
 1.2.
